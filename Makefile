@@ -1,0 +1,27 @@
+# fujara-hold
+CONFIG := signoff/fujara_hold.toml
+PYTHON ?= python3
+
+.PHONY: sim test benches check-benches pending
+
+# Type out the settle bench's sources and stress probes
+benches:
+	$(PYTHON) benches/gen_settle.py
+
+check-benches:
+	$(PYTHON) benches/gen_settle.py --check
+
+# Settle and SFDR at the typical corner
+sim: check-benches
+	signoff sim $(CONFIG) settle --corner tt --at slow=0
+	signoff sim $(CONFIG) sfdr --corner tt
+
+# Measurement tests, the whole sign-off, then what is still open
+test: check-benches
+	$(PYTHON) -m pytest -v tests
+	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending

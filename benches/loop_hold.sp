@@ -1,0 +1,4 @@
+* Hold-phase loop gain
+.param phase=1
+.include loop.inc
+.end

@@ -1,0 +1,4 @@
+* Sample-phase loop gain
+.param phase=0
+.include loop.inc
+.end

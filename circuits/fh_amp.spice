@@ -1,0 +1,25 @@
+* Two-stage Miller amplifier
+.subckt fh_amp vdd vss inp inn out vbp
+
+* input pair
+* The pair is pfet_01v8_lvt because pfet_01v8 needs its source above 1.62 V with the gates at 0.55 V at ss and -40 C.
+* Its n-well is tied to the common source, so the well junction to the substrate is drawn as XD1.
+XM1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm1 of 240 uS at 29 uA for GBW = gm1/Cc near 54 MHz (Design procedure for a two-stage operational amplifier, Calculation of initial values), wide for tail headroom at ss_cold, L for first-stage gain
+XM2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM1
+XD1 vss tail sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80 $ pair n-well, about 10 um by 30 um
+
+* mirror load
+XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ mirror pole gm3/(2 Cgs3) near 1 GHz, above 10 GBW in both modes (Design procedure for a two-stage operational amplifier, Calculation of initial values)
+XM4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ matched to XM3
+
+* tail and output load
+XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 6 units of 10 uA, I5 = 60 uA for SR = I5/Cc of 80 V/us (Design procedure for a two-stage operational amplifier, Important relations), 0.16 V saturation voltage
+XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=350 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 35 units, I7 = 350 uA, (W/L)6 = (W/L)5 I7/I5 (Design procedure for a two-stage operational amplifier, Calculation of initial values)
+
+* second stage
+XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=175 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44 $ gm7 of 5.3 mS, above 10 gm1 (Design procedure for a two-stage operational amplifier, Calculation of initial values), 5/3 of the XM4 width per unit current to hold stage1 low, which keeps XM2 out of triode at ff_hot
+
+* Miller capacitor
+* The bottom plate (c0) is placed on out, so its substrate capacitance loads the driven node and not stage1.
+XCC out stage1 sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8 $ 0.72 pF, above 0.22 of the 1.5 pF load (Design procedure for a two-stage operational amplifier, Calculation of initial values), raised from 0.6 pF for margin in the sample-phase loop
+.ends

@@ -1,0 +1,42 @@
+* fujara-hold sample-and-hold
+.include fh_clkgen.spice
+.include fh_bootstrap.spice
+.include fh_sampler.spice
+.include fh_core.spice
+
+* Top level with the amplifier output on a port of its own, so that a loop bench can break it there
+.subckt fujara_hold_open vdd vss vin vout vref iref clk slow aout
+
+* clocks
+Xclocks vdd vss clk p1 p1b p1e p1eb p2 p2b fh_clkgen
+
+* input and flip switches
+Xinput vdd vss vin bot p1 p1b fh_bootstrap
+Xflip vdd vss vout bot p2 p2b fh_bootstrap
+
+* sampling capacitor and feedback switch
+Xsampler vdd vss bot top vout p1e p1eb fh_sampler
+
+* amplifier and bias
+Xcore vdd vss iref slow vref top aout fh_core
+
+* wire loads
+Cw_vin vin vss 15f $ pad side route to the input switch
+Cw_vref vref vss 10f
+Cw_iref iref vss 10f
+Cw_bot bot vss 40f $ two switches and the MIM bottom plate, which adds about 3 % of Cs to the substrate
+Cw_top top vss 8f $ kept short, it divides the hold feedback
+Cw_aout aout vss 10f
+Cw_vout vout vss 30f $ output route and both switch ends
+Cw_p1 p1 vss 6f
+Cw_p1b p1b vss 6f
+Cw_p1e p1e vss 8f
+Cw_p1eb p1eb vss 6f
+Cw_p2 p2 vss 6f
+Cw_p2b p2b vss 6f
+Cw_clk clk vss 10f
+.ends fujara_hold_open
+
+.subckt fujara_hold vdd vss vin vout vref iref clk slow
+Xhold vdd vss vin vout vref iref clk slow vout fujara_hold_open
+.ends fujara_hold

@@ -1,0 +1,86 @@
+"""Tests of the settle bench's measurements on a behavioural sample-and-hold with known answers."""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Two stress devices of 125 % and 110 %, in either order
+STRESS = {"125": "XMhigh peak vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+          "110": "XMlow middle vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"}
+
+
+def bootstrap(order):
+    lines = ["* Toy switch with known terminal voltages", ".subckt fh_bootstrap vdd vss in out on onb",
+             "Bpeak peak vss V={1.25*v(vdd)}", "Bmiddle middle vss V={1.1*v(vdd)}"]
+    return "\n".join(lines + [STRESS[key] for key in order] + [".ends fh_bootstrap", ""])
+
+
+def figures(tmp_path, params, order=("125", "110")):
+    """Run the settle deck on the toy circuit and return its printed figures."""
+    for tool in ("ngspice",):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    if not MODELS.exists():
+        pytest.fail(f"the kit's models are missing: {MODELS}")
+
+    # Lay out the toy circuits and the generated includes
+    circuits = tmp_path / "circuits"
+    circuits.mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "toy_hold.spice", circuits / "fujara_hold.spice")
+    (circuits / "fh_bootstrap.spice").write_text(bootstrap(order))
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    for name in ("settle.sp", "supplies.inc", "adc.inc"):
+        shutil.copy(ROOT / "benches" / name, benches / name)
+    generator = [sys.executable, str(ROOT / "benches" / "gen_settle.py"), "--circuits", str(circuits), "--out", str(benches)]
+    subprocess.run(generator, check=True, capture_output=True)
+
+    # Load the models and the toy's switch, and set the test's parameters
+    deck = (benches / "settle.sp").read_text()
+    extra = f".lib {MODELS} tt\n.include ../circuits/fh_bootstrap.spice\n.param vdd=1.8\n" + "".join(
+        f".param {name}={value}\n" for name, value in params.items())
+    deck = deck.replace(".control", extra + ".control", 1)
+    (benches / "settle.sp").write_text(deck)
+    (benches / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    print("running ngspice on the toy sample-and-hold with", params)
+    done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=benches, capture_output=True, text=True, timeout=600)
+    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
+    wanted = {"settle_ns", "settle_up_ns", "settle_down_ns", "error_mv", "idd_ma", "stress_pct"}
+    assert done.returncode == 0 and wanted <= found.keys(), done.stdout[-3000:] + done.stderr[-3000:]
+    return {name: float(found[name]) for name in wanted}
+
+
+def settling(tau, step):
+    return tau * math.log(step / 0.8e-3) * 1e9
+
+
+def test_worse_step_is_the_slower_fall(tmp_path):
+    found = figures(tmp_path, {"up_tau": "3n", "down_tau": "6n"})
+    assert found["settle_up_ns"] == pytest.approx(settling(3e-9, 0.75), abs=0.3)
+    assert found["settle_down_ns"] == pytest.approx(settling(6e-9, 0.05), abs=0.3)
+    assert found["settle_ns"] == pytest.approx(settling(6e-9, 0.05), abs=0.3)
+    assert found["error_mv"] < 1
+    assert found["idd_ma"] == pytest.approx(1.8 / 4.5e3 * 1e3 + 0.01, abs=0.002)
+    assert found["stress_pct"] == pytest.approx(125, abs=0.5)
+
+
+def test_worse_step_is_the_slower_rise(tmp_path):
+    found = figures(tmp_path, {"up_tau": "4n", "down_tau": "3n"}, order=("110", "125"))
+    assert found["settle_ns"] == pytest.approx(settling(4e-9, 0.75), abs=0.3)
+    assert found["stress_pct"] == pytest.approx(125, abs=0.5)
+
+
+def test_partial_capture_shows_in_the_held_error(tmp_path):
+    # A sample phase that takes 95 % of each change leaves 40 mV after a 0.8 V step
+    found = figures(tmp_path, {"capture_tau": f"{49.8e-9 / math.log(20):.4e}"})
+    assert found["error_mv"] == pytest.approx(40, abs=1.5)
