@@ -11,9 +11,9 @@ benches:
 check-benches:
 	$(PYTHON) benches/gen_settle.py --check
 
-# Settle and SFDR at the typical corner
+# Settle in both modes and SFDR, at the typical corner
 sim: check-benches
-	signoff sim $(CONFIG) settle --corner tt --at slow=0
+	signoff sim $(CONFIG) settle --corner tt --at slow=0,1
 	signoff sim $(CONFIG) sfdr --corner tt
 
 # Measurement tests, the whole sign-off, then what is still open

@@ -40,8 +40,10 @@ added R11 and R12. The last column names the test or run that covers each findin
      - The boosted gate reaches about 3.1 V at ff_hot. A pull-down in the substrate sees 156 % of ``vdd`` from drain
        to bulk, and a separately switched p-well races the gate and sees 126 %.
      - high
-     - Every NMOS on the boosted node is in an isolated p-well, the main device's well is on the boost capacitor's
-       bottom plate, and the gate pull-down is cascoded. The stress figure divides by the instantaneous supply.
+     - Every NMOS on the boosted node is in an isolated p-well, and the main device's well is on the boost
+       capacitor's bottom plate. The gate pull-down is a stack through the bottom plate (gate to bottom plate, then
+       bottom plate to ``vss``), which replaces the planned vdd-gated cascode (see R12). The stress figure divides by
+       the instantaneous supply.
      - settle bench (``stress_pct``, row stress)
    * - R5
      - With ``clk`` held, the loop benches had no DC operating point that matched the clocked circuit, and the sample
@@ -79,3 +81,22 @@ added R11 and R12. The last column names the test or run that covers each findin
      - high
      - The input pair is pfet_01v8_lvt. Every other PMOS is pfet_01v8.
      - gain and settle benches at ss_cold
+   * - R11
+     - ``error_mv`` counted only normal periods, so the stretched hold after each step was never judged. A sample phase
+       that captures 95 % of a 0.8 V change ends the stretched hold 40 mV off, settle_ns takes that as its final value,
+       and the next normal hold is only 2 mV off, so every row passed with 40 mV of memory.
+     - high
+     - ``error_mv`` counts every hold from the second period after power-up, the stretched ones included, and the
+       input also steps up and down once with normal holds after the step.
+     - settle bench (rows function and function_typical), behavioural test of the bench with a 95 % capture
+       (tests/test_settle_measure.py)
+   * - R12
+     - At ss_cold with 1.3 V in, the boosted gate is near 2.76 V at turn-off. A pull-down whose upper device is gated
+       by ``vdd`` cannot discharge it without that device seeing more than the supply, and a weak lower device hides
+       this at typical.
+     - high
+     - The bottom plate is pulled to ``vss`` first, and the top plate and gate fall with it, so the gate is below
+       ``vdd`` before the device that discharges it into the bottom plate conducts. In the whole circuit at ss_cold
+       the main device reads 97.2 %, but the discharge device still reads 100.7 % at the turn-off after a 1.3 V sample,
+       and clock overshoot sets a worse figure elsewhere, so the stress row stands in signoff/pending.
+     - settle bench (``stress_pct``, row stress) at every corner

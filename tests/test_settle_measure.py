@@ -69,7 +69,7 @@ def test_worse_step_is_the_slower_fall(tmp_path):
     assert found["settle_up_ns"] == pytest.approx(settling(3e-9, 0.75), abs=0.3)
     assert found["settle_down_ns"] == pytest.approx(settling(6e-9, 0.05), abs=0.3)
     assert found["settle_ns"] == pytest.approx(settling(6e-9, 0.05), abs=0.3)
-    assert found["error_mv"] < 1
+    assert found["error_mv"] < 0.1
     assert found["idd_ma"] == pytest.approx(1.8 / 4.5e3 * 1e3 + 0.01, abs=0.002)
     assert found["stress_pct"] == pytest.approx(125, abs=0.5)
 
