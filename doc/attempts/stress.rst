@@ -1,0 +1,53 @@
+Attempts on the stress row
+==========================
+
+The stress row holds every device of both bootstrapped switches to the supply. Each attempt below was run on the whole
+circuit with the settle bench (``signoff sim signoff/fujara_hold.toml settle``), from the schematic.
+
+Attempt 1, the first cut
+------------------------
+
+The committed fh_bootstrap and fh_clkgen. Seven devices of the switch have a gate on a clock line and another terminal
+on the opposite rail, so they sit at exactly 100 % in the off state, and any edge overshoot reads above the limit.
+
+========  ====  =================  ==========================================================
+Corner    Mode  stress_pct         Set by
+========  ====  =================  ==========================================================
+tt        fast  105.8              XMreset of the input switch, p1b past ``vdd`` at turn-off
+ss_cold   fast  104.3              XMreset of the input switch, first turn-off
+ff_hot    fast  103.0
+tt        slow  103.2
+ss_cold   slow  104.3
+ff_hot    slow  103.8
+========  ====  =================  ==========================================================
+
+At ss_cold the device that discharges the gate into the bottom plate also reads 100.7 % at the turn-off after a 1.3 V
+sample, because the gate lags the falling bottom plate.
+
+Attempt 2, reduced clock high level (not adopted)
+-------------------------------------------------
+
+The record is stress-attempt-2.patch beside this file. The output stages of p1, p1b, p2 and p2b take their high level
+from a rail 0.1 to 0.2 V below ``vdd``, made by three always-on devices and held by a 1 pF MIM capacitor. Inside the
+switch, the release device's source moves from ``vdd`` to ``onb`` with its n-well on the control node, the top plate
+charges from the control node, and the boost capacitor grows from 10.5 to 14 um square to keep the boost ratio.
+
+========  ====  ==========  ========  ======  ==========
+Corner    Mode  stress_pct  settle_ns error_mv idd_ma
+========  ====  ==========  ========  ======  ==========
+tt        fast  97.5        26.8      0.19    0.480
+ss_cold   fast  100.4       26.9      0.48    0.454
+ff_hot    fast  95.7        28.5      0.40    0.502
+tt        slow  97.0        75.2      0.10    0.139
+ss_cold   slow  99.8        75.2      0.45    0.127
+ff_hot    slow  92.3        75.7      1.05    0.151
+========  ====  ==========  ========  ======  ==========
+
+It still misses at ss_cold, where the flip switch's gate stays 1.627 V above its falling bottom plate at turn-off. It
+was not adopted because the release device's p+ source forward-biases its n-well by up to 0.8 V at every turn-off edge,
+which injects into the substrate, and because it adds 8 to 24 uA and a 1 pF capacitor. The p1e lead over p1 fell to
+0.307 ns at ff_hot against the 0.3 ns floor.
+
+This attempt also found that during power-up, between 99 and 150 ns, the amplifier's start pulls ``vin`` to -44 mV through
+Cs while p1 is high, which alone puts three devices of the input switch at 102.4 % at tt, however clean the clock edges
+are.
