@@ -25,7 +25,36 @@ amplifier's offset cancelled.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice through `signoff` with the
+kit's models, junction areas and wire-load estimates. RUN_NAME The worst figure is over the corners tt (tt, 1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) and both modes where the row has them.
+
+| Row | Limit | tt fast | tt slow | Worst | Status |
+|---|---|---|---|---|---|
+ROWS
+
+The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
+`vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. The rows that the
+specification states on the extracted core are judged here on the schematic until `fh_core` is drawn.
+
+The stress row is missed. Seven devices of the bootstrapped switch have a gate on a clock line and another terminal on
+the opposite rail, so they sit at exactly 100 % of the supply, and the few millivolts by which the clock lines overshoot
+at their edges read above the limit. Two attempts are recorded in doc/attempts/stress.rst, and the row stands in
+signoff/pending with the other open items: the model, the drawn core, the planted faults, the datasheet and the runs at
+the crossings of the specification's ranges.
+
+![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
+
+The plot shows the settle bench at tt in fast mode (schematic, from `make sim`, drawn by doc/plots/plot_settle.py). In
+the sample phase `vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps.
+After each opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is
+read just before the opening.
+
+The project's own clock rows hold the phases of the clock generator:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+CLOCKROWS
 
 ## Ports
 
@@ -53,6 +82,26 @@ Every circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mi
 amplifier's input pair alone, and the kit's parasitic diodes for the isolated wells. The compensation capacitor is
 0.72 pF rather than the 0.6 pF first budgeted, because the sample-phase loop had only 64.5 deg at ss_cold with 0.6 pF.
 
+## Benches
+
+Every bench is a plain ngspice deck in benches/ that feeds `vin` and `vref` through 1 kOhm, `clk` through 100 Ohm with
+0.2 ns edges, and loads `vout` with the ADC: a transmission gate and a 1 pF MIM capacitor that keeps its previous
+sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the settle and SFDR benches the supply and
+`iref` come up first and `vin` and `clk` follow.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| settle | settle.sp | `settle_ns`, from `clk` rising to the last exit of +-0.8 mV around the value 1 ns before the ADC opens, worse of a 0.5 to 1.3 V step and a 1.3 to 0.5 V step, each followed by a hold four times as long; `error_mv`, the largest held-minus-input at the ADC's opening over every hold from the second period on, stretched holds and a step up and a step down with normal holds included; `idd_ma`, the mean of `vdd` and `iref` current over two normal periods; `stress_pct`, the largest terminal-pair voltage of any MOS in either bootstrapped switch over the instantaneous supply |
+| loop_hold, loop_sample | loop_hold.sp, loop_sample.sp, loop.inc | `pm_deg`, `ugf_mhz`, by double injection at the amplifier output with `clk` held in the phase; 1 GOhm ties take their levels from a clocked transient, and the deck fails unless `vout` and the top plate are within 10 mV of them |
+| gain | gain.sp | `gain_db` of `fh_core` with the output held at its level by a DC servo |
+| offset | offset.sp | `offset_mv` at a 0.9 V input, from an operating point, over two periods |
+| sfdr | sfdr.sp, sfdr.py | `sfdr_db` of 64 held samples of a 0.8 Vpp sine at 31/64 of 10 MHz after 8 periods of lead-in |
+| clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
+
+The measurements that the project writes have their own tests in tests/: sfdr.py on coherent sines with known spurs and
+on bad sample files, the double-injection loop gain on a two-pole loop with a known margin, and the settle bench on a
+behavioural sample-and-hold (tests/cases/toy_hold.spice) with known settling, capture, current and stress.
+
 ## Usage
 
 You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
@@ -60,7 +109,7 @@ You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: the settle bench in both... |
+| `make sim` | The main job: the settle bench in both modes and the SFDR bench at the typical corner, with their figures |
 | `make test` | The tests of the project's own measurements, then `signoff run signoff/fujara_hold.toml` whole, then the pending list |
 | `make benches` | Types out the settle bench's clock schedule and stress probes (benches/gen_settle.py) after a change to the bootstrapped switch |
 
