@@ -51,3 +51,32 @@ which injects into the substrate, and because it adds 8 to 24 uA and a 1 pF capa
 This attempt also found that during power-up, between 99 and 150 ns, the amplifier's start pulls ``vin`` to -44 mV through
 Cs while p1 is high, which alone puts three devices of the input switch at 102.4 % at tt, however clean the clock edges
 are.
+
+Attempt 3, reduced clock high level and a raised floor (not adopted)
+--------------------------------------------------------------------
+
+The record is stress-attempt-3.patch beside this file. It keeps attempt 2's reduced clock high level, puts the release
+device's n-well on a node held at the higher of ``on`` and ``onb`` by two small PMOS, so that the well never falls, and
+lets the bottom-plate reset discharge into a node one diode above ``vss`` instead of into ``vss``. The bottom plate and
+the gate then rest 0.1 to 0.7 V above ``vss`` in the off state.
+
+========  ====  ==========  ========  ======  ==========
+Corner    Mode  stress_pct  settle_ns error_mv idd_ma
+========  ====  ==========  ========  ======  ==========
+tt        fast  93.3        29.6      2.52    0.480
+ss_cold   fast  95.4        31.8      0.54    0.453
+ff_hot    fast  91.5        28.8      0.94    0.502
+tt        slow  93.2        113.6     1.98    0.139
+ss_cold   slow  95.4        78.5      0.50    0.127
+ff_hot    slow  91.5        76.0      1.02    0.151
+========  ====  ==========  ========  ======  ==========
+
+It meets the stress row at every corner, but it was not adopted. At power-up the ``vdd`` ramp lifts the flip switch's
+bottom plate through its p-well junction, the raised floor holds it one threshold up, and the p-well forward-biases into
+the switch's drain by 0.53 to 0.69 V. The held error at tt grew from 0.28 to 2.5 mV and slow settling at tt from 75 to
+114 ns, neither traced yet, and the p1e lead over p1 is 0.308 ns at ff_hot against the 0.3 ns floor. The same run found
+that the first cut's top-plate n-well is forward-biased by 0.45 to 0.70 V from its charging device's ``vdd`` source
+during the supply ramp.
+
+The limit is reachable, so the row is not out of reach. The next step is to keep attempt 3's margins while the floor
+relaxes to ``vss`` during power-up, and to trace its two regressions.

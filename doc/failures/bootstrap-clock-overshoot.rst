@@ -7,5 +7,6 @@ capacitors inside the switch push the 2 V swings of the boosted nodes back into 
 overshoot by 6 to 13 mV on their own. Every device of the switch with a gate on a clock line and its other terminals on
 the opposite rail sits at exactly 100 % by construction, so any overshoot reads above the limit.
 
-This is the first of the recorded attempts. The switch alone reached 100.01 to 100.1 % with stiff drivers and about
-100.8 % with 100 Ohm drivers. The row stands in signoff/pending.
+The switch alone reached 100.01 to 100.1 % with stiff drivers and about 100.8 % with 100 Ohm drivers. Two further
+attempts lowered the clock high level and raised the switch's off-state floor. They reached the limit, but brought
+junction forward bias and regressions, and are recorded in doc/attempts/stress.rst. The row stands in signoff/pending.
