@@ -26,12 +26,26 @@ amplifier's offset cancelled.
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet), simulated in ngspice through `signoff` with the
-kit's models, junction areas and wire-load estimates. RUN_NAME The worst figure is over the corners tt (tt, 1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) and both modes where the row has them.
+kit's models, junction areas and wire-load estimates. They come from the whole sign-off run that `.ci/run` made of
+revision af25dd1 (`signoff run signoff/fujara_hold.toml`, its spec/values.csv). The worst figure is over the corners
+tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C) and both modes where the row has them.
 
-| Row | Limit | tt fast | tt slow | Worst | Status |
-|---|---|---|---|---|---|
-ROWS
+| Row | Limit | tt fast | tt slow | Worst | Status | Source |
+|---|---|---|---|---|---|---|
+| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 26.8 | | 28.5 (ff_hot) | met | schematic |
+| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 75.2 | 75.7 (ff_hot) | met | schematic |
+| pm_hold: hold-phase loop margin | at least 60 deg | 69.9 | 70.6 | 68.5 (ff_hot, fast) | met | schematic |
+| pm_sample: sample-phase loop margin | at least 60 deg | 69.5 | 71.2 | 68.8 (ff_hot, fast) | met | schematic |
+| gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 73.0 | 74.9 | 68.5 (ff_hot, fast, 0.5 V) | met | schematic |
+| offset_sigma: output offset sigma | at most 6 mV | 0.20 | 0.20 | 0.47 (ff_hot, fast) | met | schematic |
+| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 80.9 | | 69.8 (ff_hot) | met | schematic |
+| supply_fast: supply current | at most 0.9 mA | 0.470 | | tt only | met | schematic |
+| supply_slow: supply current (stretch) | at most 0.15 mA | | 0.126 | tt only | met | schematic |
+| sfdr_typical: SFDR (stretch) | at least 66 dB | 80.9 | | tt only | met | schematic |
+| function_typical: held minus input | at most 8 mV | 0.28 | 0.09 | tt only | met | schematic |
+| function: held minus input | at most 8 mV | 0.28 | 0.09 | 0.69 (ff_hot, slow) | met | schematic |
+| stress: largest terminal-pair voltage of the switches | at most 100 % | 105.8 | | 105.8 (tt, fast) | missed, pending | schematic |
+| model_settle: model against transistors | at most 10 % | | | | not built, pending | none |
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
 `vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. The rows that the
@@ -39,7 +53,7 @@ specification states on the extracted core are judged here on the schematic unti
 
 The stress row is missed. Seven devices of the bootstrapped switch have a gate on a clock line and another terminal on
 the opposite rail, so they sit at exactly 100 % of the supply, and the few millivolts by which the clock lines overshoot
-at their edges read above the limit. Two attempts are recorded in doc/attempts/stress.rst, and the row stands in
+at their edges read above the limit. Three attempts are recorded in doc/attempts/stress.rst, and the row stands in
 signoff/pending with the other open items: the model, the drawn core, the planted faults, the datasheet and the runs at
 the crossings of the specification's ranges.
 
@@ -54,7 +68,10 @@ The project's own clock rows hold the phases of the clock generator:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-CLOCKROWS
+| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.17 | 1.68 | 0.92 |
+| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.42 | 0.63 | 0.32 |
+| clock_gap_min: shortest gap between phases | at least 0.3 ns | 0.44 | 0.63 | 0.35 |
+| clock_gap_max: longest gap between phases | at most 2 ns | 0.83 | 1.19 | 0.66 |
 
 ## Ports
 
