@@ -2,24 +2,30 @@
 CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
 
-.PHONY: sim test benches check-benches pending
+.PHONY: sim test benches circuits check-generated pending
 
 # Type out the settle bench's sources and stress probes
 benches:
 	$(PYTHON) benches/gen_settle.py
 
-check-benches:
+# Type out the clock generator's netlist
+circuits:
+	$(PYTHON) circuits/gen_clkgen.py
+
+# Check that every generated file matches its generator
+check-generated:
+	$(PYTHON) circuits/gen_clkgen.py --check
 	$(PYTHON) benches/gen_settle.py --check
 
 # Settle in both modes and SFDR, at the typical corner
 # A missed row makes signoff sim exit non-zero, and the stress row is still open, so each run goes on past it.
-sim: check-benches
+sim: check-generated
 	-signoff sim $(CONFIG) settle --corner tt --at slow=0
 	-signoff sim $(CONFIG) settle --corner tt --at slow=1
 	-signoff sim $(CONFIG) sfdr --corner tt
 
 # Measurement tests, the whole sign-off, then what is still open
-test: check-benches
+test: check-generated
 	$(PYTHON) -m pytest -v tests
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending

@@ -30,7 +30,7 @@ XCkick on gate sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ 0.2 V gate kick on each 
 * Model the well junctions
 * The p-well bottom (60 um2, perimeter 32 um) is entered as equivalent perimeter because the
 * kit divides the pw2dn series resistance (9e-10) by area, which stalls ngspice above about 1e-4 um2.
-XDpwell bot vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=93
-XDdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=140 perim=48
-XDnwell vss top sky130_fd_pr__model__parasitic__diode_ps2dn area=24 perim=20
+XDpwell bot vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=93 $ p-well of about 60 um2 with a 32 um edge, as equivalent perimeter
+XDdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=140 perim=48 $ deep n-well under the p-well, about 10 um by 14 um
+XDnwell vss top sky130_fd_pr__model__parasitic__diode_ps2dn area=24 perim=20 $ n-well of the two PMOS on top, about 4 um by 6 um
 .ends fh_bootstrap

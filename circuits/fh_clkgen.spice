@@ -1,4 +1,5 @@
 * Non-overlapping clock generator
+* Typed out by circuits/gen_clkgen.py; change the script, not this file
 .subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b
 
 * invert the clock

@@ -22,19 +22,19 @@ Xcore vdd vss iref slow vref top aout fh_core
 
 * wire loads
 Cw_vin vin vss 15f $ pad side route to the input switch
-Cw_vref vref vss 10f
-Cw_iref iref vss 10f
+Cw_vref vref vss 10f $ pin route to the amplifier's inp
+Cw_iref iref vss 10f $ pin route to the bias diode
 Cw_bot bot vss 40f $ two switches and the MIM bottom plate, which adds about 3 % of Cs to the substrate
 Cw_top top vss 8f $ kept short, it divides the hold feedback
-Cw_aout aout vss 10f
+Cw_aout aout vss 10f $ amplifier output to the switch ends
 Cw_vout vout vss 30f $ output route and both switch ends
-Cw_p1 p1 vss 6f
-Cw_p1b p1b vss 6f
-Cw_p1e p1e vss 8f
-Cw_p1eb p1eb vss 6f
-Cw_p2 p2 vss 6f
-Cw_p2b p2b vss 6f
-Cw_clk clk vss 10f
+Cw_p1 p1 vss 6f $ about 30 um of clock route to the input switch
+Cw_p1b p1b vss 6f $ as p1
+Cw_p1e p1e vss 8f $ longer route to the feedback switch
+Cw_p1eb p1eb vss 6f $ route to the dummy beside the feedback switch
+Cw_p2 p2 vss 6f $ about 30 um of clock route to the flip switch
+Cw_p2b p2b vss 6f $ as p2
+Cw_clk clk vss 10f $ pin route to the clock generator
 .ends fujara_hold_open
 
 .subckt fujara_hold vdd vss vin vout vref iref clk slow

@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+"""Type out circuits/fh_clkgen.spice: the clock generator's regular inverter, NAND and driver stages."""
+
+import pathlib
+import sys
+
+TARGET = pathlib.Path(__file__).resolve().parent / "fh_clkgen.spice"
+count = [0]
+
+def dev(kind, d, g, s, w, l, why):
+    count[0] += 1
+    model, b = ("sky130_fd_pr__nfet_01v8", "vss") if kind == "n" else ("sky130_fd_pr__pfet_01v8", "vdd")
+    a, p = round(0.29 * w, 4), round(2 * (w + 0.29), 4)
+    return f"XM{count[0]} {d} {g} {s} {b} {model} L={l:g} W={w:g} nf=1 ad={a:g} as={a:g} pd={p:g} ps={p:g} $ {why}"
+
+def inv(a, y, wn, wp, l, why_n, why_p):
+    return [dev("p", y, a, "vdd", wp, l, why_p), dev("n", y, a, "vss", wn, l, why_n)]
+
+def nand(a, b, y, mid):
+    return [dev("p", y, a, "vdd", 1, 0.15, "light load, drives two small gates"),
+            dev("p", y, b, "vdd", 1, 0.15, "light load, drives two small gates"),
+            dev("n", y, a, mid, 1, 0.15, "series pair, twice the single nfet"),
+            dev("n", mid, b, "vss", 1, 0.15, "series pair, twice the single nfet")]
+
+def tgate(a, y):
+    return [dev("n", y, "vdd", a, 0.5, 0.15, "always on, delay of one small inverter"),
+            dev("p", y, "vss", a, 1, 0.15, "always on, delay of one small inverter")]
+
+def stage(a, out, wn, wp, load):
+    gn, gp = out + "_ngate", out + "_pgate"
+    return [dev("p", gn, a, "vdd", 1, 0.15, "fast rise, pull-down starts first"),
+            dev("n", gn, a, "vss", 0.42, 0.5, "slow fall, pull-down lets go last"),
+            dev("p", gp, a, "vdd", 0.42, 0.5, "slow rise, pull-up lets go last"),
+            dev("n", gp, a, "vss", 0.5, 0.15, "fast fall, pull-up starts first"),
+            dev("p", out, gp, "vdd", wp, 0.15, f"{load} fF edge in about 0.15 ns"),
+            dev("n", out, gn, "vss", wn, 0.15, f"{load} fF edge in about 0.15 ns")]
+
+def slow(a, y, l, what):
+    return inv(a, y, 0.42, 0.84, l, f"long channel sets {what}", f"long channel sets {what}")
+
+out = ["* Non-overlapping clock generator",
+       "* Typed out by circuits/gen_clkgen.py; change the script, not this file",
+       ".subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b", ""]
+
+out += ["* invert the clock"]
+out += inv("clk", "clk_bar", 0.5, 1, 0.15, "small load on the clk pin", "twice the nfet for equal edges")
+out += [""]
+
+out += ["* cross-couple the nand pair"]
+out += nand("clk_bar", "hold_done", "sample_n", "sample_stack")
+out += nand("clk", "sample_done", "hold_n", "hold_stack")
+out += [""]
+
+out += ["* drive p1e and p1eb",
+        "* Each output stage has split gates. The skewed predrivers switch on the incoming driver device",
+        "* before the outgoing one lets go, so gate coupling cannot push the output far past a rail."]
+out += inv("sample_n", "early", 0.8, 1.6, 0.15, "drives the p1e stage and the p1 delay", "twice the nfet for equal edges")
+out += tgate("sample_n", "sample_pass")
+out += stage("early", "p1e", 2, 4, 45)
+out += stage("sample_pass", "p1eb", 1.5, 3, 30)
+out += [""]
+
+out += ["* delay p1 behind p1e"]
+out += slow("early", "early_slow", 0.5, "the p1e to p1 delay")
+out += slow("early_slow", "late_slow", 0.5, "the p1e to p1 delay")
+out += inv("late_slow", "late_n", 0.5, 1, 0.15, "restores the edge", "twice the nfet for equal edges")
+out += inv("late_n", "late", 0.5, 1, 0.15, "one stage load", "twice the nfet for equal edges")
+out += [""]
+
+out += ["* drive p1 and p1b"]
+out += tgate("late_n", "late_pass")
+out += stage("late", "p1", 2, 4, 40)
+out += stage("late_pass", "p1b", 2, 4, 40)
+out += [""]
+
+out += ["* drive p2 and p2b"]
+out += inv("hold_n", "hold", 0.5, 1, 0.15, "one stage load", "twice the nfet for equal edges")
+out += tgate("hold_n", "hold_pass")
+out += stage("hold", "p2", 2, 4, 40)
+out += stage("hold_pass", "p2b", 2, 4, 40)
+out += [""]
+
+out += ["* delay the feedback",
+        "* Feedback is taken ahead of the output stages. Their delays match, so the gaps at the pins",
+        "* follow the long-channel inverters below."]
+out += slow("late_n", "sample_slow", 0.6, "the p1 to p2 gap")
+out += slow("sample_slow", "sample_done", 0.6, "the p1 to p2 gap")
+out += slow("hold_n", "hold_slow", 0.6, "the p2 to p1e gap")
+out += slow("hold_slow", "hold_done", 0.6, "the p2 to p1e gap")
+out += ["", ".ends fh_clkgen"]
+
+# Write the netlist, or only check that the committed one is current
+text = "\n".join(out) + "\n"
+if "--check" in sys.argv[1:]:
+    if not TARGET.exists() or TARGET.read_text() != text:
+        print("gen_clkgen.py: circuits/fh_clkgen.spice is stale, run make circuits", file=sys.stderr)
+        sys.exit(1)
+    print("gen_clkgen.py: circuits/fh_clkgen.spice is current")
+else:
+    TARGET.write_text(text)
+    print(f"gen_clkgen.py: wrote {TARGET.name} with {count[0]} devices")

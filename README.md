@@ -95,8 +95,9 @@ The project's own clock rows hold the phases of the clock generator:
 | `fh_bootstrap` | circuits/fh_bootstrap.spice | bootstrapped NMOS switch in an isolated p-well, used as the input and the flip switch |
 | `fh_clkgen` | circuits/fh_clkgen.spice | non-overlapping p1, p1e, p2 and their inverses from `clk` |
 
-Every circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with pfet_01v8_lvt for the
-amplifier's input pair alone, and the kit's parasitic diodes for the isolated wells. The compensation capacitor is
+Every circuit is SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with pfet_01v8_lvt for the
+amplifier's input pair alone, and the kit's parasitic diodes for the isolated wells. All are hand-written but
+fh_clkgen.spice, whose regular stages are typed out by circuits/gen_clkgen.py (`make circuits`). The compensation capacitor is
 0.72 pF rather than the 0.6 pF first budgeted, because the sample-phase loop had only 64.5 deg at ss_cold with 0.6 pF.
 
 ## Benches
@@ -129,6 +130,7 @@ You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT
 | `make sim` | The main job: the settle bench in both modes and the SFDR bench at the typical corner, with their figures |
 | `make test` | The tests of the project's own measurements, then `signoff run signoff/fujara_hold.toml` whole, then the pending list |
 | `make benches` | Types out the settle bench's clock schedule and stress probes (benches/gen_settle.py) after a change to the bootstrapped switch |
+| `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 
 `signoff` judges every bench of signoff/fujara_hold.toml against the specification's limits at the typical, slow-cold
 and fast-hot corners, with a fixed-seed mismatch run for the offset. Only a last line of SIGNOFF PASS means signed off.
