@@ -54,7 +54,12 @@ while k < 13
     let final_time = open_time - 1n
     meas tran final find v(vout) at=$&final_time
     let deviation = abs(v(vout) - final)
-    meas tran exit_time when deviation=0.8m cross=last from=$&rise_time to=$&final_time
+    * band of 0.1 % of the final value, at most 0.8 mV
+    let band = 1e-3*abs(final)
+    if band > 0.8m
+      let band = 0.8m
+    end
+    meas tran exit_time when deviation=$&band cross=last from=$&rise_time to=$&final_time
     if k eq 3
       let settle_up = exit_time - rise_time
     else

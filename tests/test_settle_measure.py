@@ -60,15 +60,16 @@ def figures(tmp_path, params, order=("125", "110")):
     return {name: float(found[name]) for name in wanted}
 
 
-def settling(tau, step):
-    return tau * math.log(step / 0.8e-3) * 1e9
+def settling(tau, step, final):
+    band = min(1e-3 * final, 0.8e-3)
+    return tau * math.log(step / band) * 1e9
 
 
 def test_worse_step_is_the_slower_fall(tmp_path):
     found = figures(tmp_path, {"up_tau": "3n", "down_tau": "6n"})
-    assert found["settle_up_ns"] == pytest.approx(settling(3e-9, 0.75), abs=0.3)
-    assert found["settle_down_ns"] == pytest.approx(settling(6e-9, 0.05), abs=0.3)
-    assert found["settle_ns"] == pytest.approx(settling(6e-9, 0.05), abs=0.3)
+    assert found["settle_up_ns"] == pytest.approx(settling(3e-9, 0.75, 1.3), abs=0.3)
+    assert found["settle_down_ns"] == pytest.approx(settling(6e-9, 0.05, 0.5), abs=0.3)
+    assert found["settle_ns"] == pytest.approx(settling(6e-9, 0.05, 0.5), abs=0.3)
     assert found["error_mv"] < 0.1
     assert found["idd_ma"] == pytest.approx(1.8 / 4.5e3 * 1e3 + 0.01, abs=0.002)
     assert found["stress_pct"] == pytest.approx(125, abs=0.5)
@@ -76,8 +77,19 @@ def test_worse_step_is_the_slower_fall(tmp_path):
 
 def test_worse_step_is_the_slower_rise(tmp_path):
     found = figures(tmp_path, {"up_tau": "4n", "down_tau": "3n"}, order=("110", "125"))
-    assert found["settle_ns"] == pytest.approx(settling(4e-9, 0.75), abs=0.3)
+    assert found["settle_ns"] == pytest.approx(settling(4e-9, 0.75, 1.3), abs=0.3)
     assert found["stress_pct"] == pytest.approx(125, abs=0.5)
+
+
+def test_step_down_is_held_to_a_tenth_of_a_percent(tmp_path):
+    # Settles into 0.8 mV in 38 ns but into 0.5 mV, 0.1 % of 0.5 V, only in 43 ns
+    found = figures(tmp_path, {"up_tau": "3n", "down_tau": "9.2n"})
+
+    # The sample phase before the step leaves 3 mV of the 1.3 V hold on the toy's output
+    step = 0.05 + 0.75 * math.exp(-50e-9 / 9.2e-9)
+    assert settling(9.2e-9, step, 1.3) < 40
+    assert found["settle_down_ns"] == pytest.approx(settling(9.2e-9, step, 0.5), abs=0.3)
+    assert found["settle_ns"] > 40
 
 
 def test_partial_capture_shows_in_the_held_error(tmp_path):
