@@ -4,20 +4,20 @@
 * input pair
 * The pair is pfet_01v8_lvt because pfet_01v8 needs its source above 1.62 V with the gates at 0.55 V at ss and -40 C.
 * Its n-well is tied to the common source, so the well junction to the substrate is drawn as XD1.
-XM1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm1 of 240 uS at 29 uA for GBW = gm1/Cc near 54 MHz (Design procedure for a two-stage operational amplifier, Calculation of initial values), wide for tail headroom at ss_cold, L for first-stage gain
-XM2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1.5 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM1
+XM1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm1 of 220 uS at 30 uA for GBW = gm1/Cc near 48 MHz (Design procedure for a two-stage operational amplifier, Calculation of initial values); L of 2 raises the tail, which keeps XM2's drain-source voltage up at fs and 85 C
+XM2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM1
 XD1 vss tail sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80 $ pair n-well, about 10 um by 30 um
 
 * mirror load
-XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ mirror pole gm3/(2 Cgs3) near 1 GHz, above 10 GBW in both modes (Design procedure for a two-stage operational amplifier, Calculation of initial values)
-XM4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 $ matched to XM3
+XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ long for first-stage gain, mirror pole gm3/(2 Cgs3) still above 10 GBW (Design procedure for a two-stage operational amplifier, Calculation of initial values)
+XM4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matched to XM3
 
 * tail and output load
 XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 6 units of 10 uA, I5 = 60 uA for SR = I5/Cc of 80 V/us (Design procedure for a two-stage operational amplifier, Important relations), 0.16 V saturation voltage
 XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=350 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 35 units, I7 = 350 uA, (W/L)6 = (W/L)5 I7/I5 (Design procedure for a two-stage operational amplifier, Calculation of initial values)
 
 * second stage
-XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=175 nf=35 ad=26.1 as=26.1 pd=190.44 ps=190.44 $ gm7 of 5.3 mS, above 10 gm1 (Design procedure for a two-stage operational amplifier, Calculation of initial values), 5/3 of the XM4 width per unit current to hold stage1 low, which keeps XM2 out of triode at ff_hot
+XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=250 nf=50 ad=36.25 as=37.7 pd=265.8 ps=276.4 $ gm7 of 5 mS, above 10 gm1 (Design procedure for a two-stage operational amplifier, Calculation of initial values); the low density holds stage1 low, for XM2's drain at fs and 85 C
 
 * Miller capacitor
 * The bottom plate (c0) is placed on out, so its substrate capacitance loads the driven node and not stage1.
