@@ -20,6 +20,6 @@ XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=350 nf=35 ad=52.2 as=52.2 pd=3
 XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=250 nf=50 ad=36.25 as=37.7 pd=265.8 ps=276.4 $ gm7 of 5 mS, above 10 gm1 (Design procedure for a two-stage operational amplifier, Calculation of initial values); the low density holds stage1 low, for XM2's drain at fs and 85 C
 
 * Miller capacitor
-* The bottom plate (c0) is placed on out, so its substrate capacitance loads the driven node and not stage1.
-XCC out stage1 sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8 $ 0.72 pF, above 0.22 of the 1.5 pF load (Design procedure for a two-stage operational amplifier, Calculation of initial values), raised from 0.6 pF for margin in the sample-phase loop
+* The MIM top plate is the first terminal. The bottom plate goes on out, so its substrate capacitance loads the driven node and not stage1.
+XCC stage1 out sky130_fd_pr__cap_mim_m3_1 W=18.8 L=18.8 $ 0.72 pF, above 0.22 of the 1.5 pF load (Design procedure for a two-stage operational amplifier, Calculation of initial values), raised from 0.6 pF for margin in the sample-phase loop
 .ends

@@ -20,7 +20,7 @@ XMrelease drive on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as
 * so top and gate fall with bot instead of being discharged from above vdd.
 XMreset bot onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers XMfollow at turn-off
 XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top back at vdd within 5 ns
-XCboost bot top sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ boost ratio 0.82 to 0.87
+XCboost top bot sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ boost ratio 0.82 to 0.87
 
 * Couple the clock edges
 XCbalance onb drive sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ cancels the on feedthrough into drive

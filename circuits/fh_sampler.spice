@@ -1,8 +1,8 @@
 * Sampling capacitor and feedback switch
 .subckt fh_sampler vdd vss bot top out p1e p1eb
 
-* sampling capacitor, bottom plate on the switched side
-XCs bot top sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF at 2 fF/um2 with the kit's 0.15 um edge term
+* sampling capacitor, top plate first, bottom plate on the switched side
+XCs top bot sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF at 2 fF/um2 with the kit's 0.15 um edge term
 
 * feedback switch and its dummy
 XMfb top p1e out vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 150 Ohm at ss_cold with both ends at 0.55 V
