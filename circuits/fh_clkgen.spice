@@ -7,89 +7,96 @@ XM1 clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 
 XM2 clk_bar clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the clk pin
 
 * cross-couple the nand pair
+* The hold side is released by p1e itself, so p2 opens only once the feedback switch is closed.
 XM3 sample_n clk_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
 XM4 sample_n hold_done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
 XM5 sample_n clk_bar sample_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 XM6 sample_stack hold_done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
-XM7 hold_n clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
+XM7 hold_n p1e_low vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
 XM8 hold_n sample_done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
-XM9 hold_n clk hold_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
+XM9 hold_n p1e_low hold_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 XM10 hold_stack sample_done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 
-* drive p1e and p1eb
+* drive p1e and p1eb from the clock
 * Each output stage has split gates. The skewed predrivers switch on the incoming driver device
 * before the outgoing one lets go, so gate coupling cannot push the output far past a rail.
-XM11 early sample_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the nfet for equal edges
-XM12 early sample_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives the p1e stage and the p1 delay
-XM13 sample_pass vdd sample_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
-XM14 sample_pass vss sample_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
+XM11 early clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the nfet for equal edges
+XM12 early clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives the p1e stage
+XM13 early_pass vdd clk vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
+XM14 early_pass vss clk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
 XM15 p1e_ngate early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
 XM16 p1e_ngate early vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
 XM17 p1e_pgate early vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
 XM18 p1e_pgate early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
 XM19 p1e p1e_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 45 fF edge in about 0.15 ns
 XM20 p1e p1e_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 45 fF edge in about 0.15 ns
-XM21 p1eb_ngate sample_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM22 p1eb_ngate sample_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM23 p1eb_pgate sample_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM24 p1eb_pgate sample_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM21 p1eb_ngate early_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM22 p1eb_ngate early_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM23 p1eb_pgate early_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM24 p1eb_pgate early_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
 XM25 p1eb p1eb_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 30 fF edge in about 0.15 ns
 XM26 p1eb p1eb_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 fF edge in about 0.15 ns
 
-* delay p1 behind p1e
-XM27 early_slow early vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
-XM28 early_slow early vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
-XM29 late_slow early_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
-XM30 late_slow early_slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
-XM31 late_n late_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM32 late_n late_slow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge
-XM33 late late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM34 late late_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
+* sense p1e at its pin
+XM27 p1e_low p1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
+XM28 p1e_low p1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the p1e driver
+
+* delay p1 behind the latch
+XM29 sample sample_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM30 sample sample_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
+XM31 sample_slow sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
+XM32 sample_slow sample vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
+XM33 late_slow sample_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
+XM34 late_slow sample_slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
+XM35 late_n late_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM36 late_n late_slow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge
+XM37 late late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM38 late late_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
 
 * drive p1 and p1b
-XM35 late_pass vdd late_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
-XM36 late_pass vss late_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
-XM37 p1_ngate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM38 p1_ngate late vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM39 p1_pgate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM40 p1_pgate late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM41 p1 p1_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM42 p1 p1_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
-XM43 p1b_ngate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM44 p1b_ngate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM45 p1b_pgate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM46 p1b_pgate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM47 p1b p1b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM48 p1b p1b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM39 late_pass vdd late_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
+XM40 late_pass vss late_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
+XM41 p1_ngate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM42 p1_ngate late vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM43 p1_pgate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM44 p1_pgate late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM45 p1 p1_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM46 p1 p1_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM47 p1b_ngate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM48 p1b_ngate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM49 p1b_pgate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM50 p1b_pgate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM51 p1b p1b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM52 p1b p1b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 
 * drive p2 and p2b
-XM49 hold hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM50 hold hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
-XM51 hold_pass vdd hold_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
-XM52 hold_pass vss hold_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
-XM53 p2_ngate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM54 p2_ngate hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM55 p2_pgate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM56 p2_pgate hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM57 p2 p2_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM58 p2 p2_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
-XM59 p2b_ngate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM60 p2b_ngate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM61 p2b_pgate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM62 p2b_pgate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM63 p2b p2b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM64 p2b p2b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM53 hold hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM54 hold hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
+XM55 hold_pass vdd hold_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
+XM56 hold_pass vss hold_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
+XM57 p2_ngate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM58 p2_ngate hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM59 p2_pgate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM60 p2_pgate hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM61 p2 p2_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM62 p2 p2_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM63 p2b_ngate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM64 p2b_ngate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM65 p2b_pgate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM66 p2b_pgate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM67 p2b p2b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM68 p2b p2b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 
 * delay the feedback
-* Feedback is taken ahead of the output stages. Their delays match, so the gaps at the pins
-* follow the long-channel inverters below.
-XM65 sample_slow late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
-XM66 sample_slow late_n vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
-XM67 sample_done sample_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
-XM68 sample_done sample_slow vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
-XM69 hold_slow hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1e gap
-XM70 hold_slow hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1e gap
-XM71 hold_done hold_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1e gap
-XM72 hold_done hold_slow vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1e gap
+* The p1 and p2 feedback is taken ahead of the output stages. Their delays match, so the gaps
+* at the pins follow the long-channel inverters below.
+XM69 done_slow late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
+XM70 done_slow late_n vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
+XM71 sample_done done_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
+XM72 sample_done done_slow vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
+XM73 hold_slow hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1 gap
+XM74 hold_slow hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1 gap
+XM75 hold_done hold_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1 gap
+XM76 hold_done hold_slow vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1 gap
 
 .ends fh_clkgen

@@ -46,23 +46,29 @@ out += ["* invert the clock"]
 out += inv("clk", "clk_bar", 0.5, 1, 0.15, "small load on the clk pin", "twice the nfet for equal edges")
 out += [""]
 
-out += ["* cross-couple the nand pair"]
+out += ["* cross-couple the nand pair",
+        "* The hold side is released by p1e itself, so p2 opens only once the feedback switch is closed."]
 out += nand("clk_bar", "hold_done", "sample_n", "sample_stack")
-out += nand("clk", "sample_done", "hold_n", "hold_stack")
+out += nand("p1e_low", "sample_done", "hold_n", "hold_stack")
 out += [""]
 
-out += ["* drive p1e and p1eb",
+out += ["* drive p1e and p1eb from the clock",
         "* Each output stage has split gates. The skewed predrivers switch on the incoming driver device",
         "* before the outgoing one lets go, so gate coupling cannot push the output far past a rail."]
-out += inv("sample_n", "early", 0.8, 1.6, 0.15, "drives the p1e stage and the p1 delay", "twice the nfet for equal edges")
-out += tgate("sample_n", "sample_pass")
+out += inv("clk", "early", 0.8, 1.6, 0.15, "drives the p1e stage", "twice the nfet for equal edges")
+out += tgate("clk", "early_pass")
 out += stage("early", "p1e", 2, 4, 45)
-out += stage("sample_pass", "p1eb", 1.5, 3, 30)
+out += stage("early_pass", "p1eb", 1.5, 3, 30)
 out += [""]
 
-out += ["* delay p1 behind p1e"]
-out += slow("early", "early_slow", 0.5, "the p1e to p1 delay")
-out += slow("early_slow", "late_slow", 0.5, "the p1e to p1 delay")
+out += ["* sense p1e at its pin"]
+out += inv("p1e", "p1e_low", 0.42, 0.84, 0.15, "light load on the p1e driver", "twice the nfet for equal edges")
+out += [""]
+
+out += ["* delay p1 behind the latch"]
+out += inv("sample_n", "sample", 0.5, 1, 0.15, "one stage load", "twice the nfet for equal edges")
+out += slow("sample", "sample_slow", 0.5, "the p1e to p1 delay")
+out += slow("sample_slow", "late_slow", 0.5, "the p1e to p1 delay")
 out += inv("late_slow", "late_n", 0.5, 1, 0.15, "restores the edge", "twice the nfet for equal edges")
 out += inv("late_n", "late", 0.5, 1, 0.15, "one stage load", "twice the nfet for equal edges")
 out += [""]
@@ -81,12 +87,12 @@ out += stage("hold_pass", "p2b", 2, 4, 40)
 out += [""]
 
 out += ["* delay the feedback",
-        "* Feedback is taken ahead of the output stages. Their delays match, so the gaps at the pins",
-        "* follow the long-channel inverters below."]
-out += slow("late_n", "sample_slow", 0.6, "the p1 to p2 gap")
-out += slow("sample_slow", "sample_done", 0.6, "the p1 to p2 gap")
-out += slow("hold_n", "hold_slow", 0.6, "the p2 to p1e gap")
-out += slow("hold_slow", "hold_done", 0.6, "the p2 to p1e gap")
+        "* The p1 and p2 feedback is taken ahead of the output stages. Their delays match, so the gaps",
+        "* at the pins follow the long-channel inverters below."]
+out += slow("late_n", "done_slow", 0.7, "the p1 to p2 gap")
+out += slow("done_slow", "sample_done", 0.7, "the p1 to p2 gap")
+out += slow("hold_n", "hold_slow", 0.6, "the p2 to p1 gap")
+out += slow("hold_slow", "hold_done", 0.6, "the p2 to p1 gap")
 out += ["", ".ends fh_clkgen"]
 
 # Write the netlist, or only check that the committed one is current
