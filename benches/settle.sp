@@ -1,4 +1,4 @@
-* Settling, held error, supply current and switch stress
+* Settling, held error, supply current, switch stress and junction bias
 .include ../circuits/fujara_hold.spice
 .include settle_sources.inc
 .include stress_probes.inc
@@ -18,7 +18,7 @@ Xdut vdd 0 vin vout vref iref clk slow fujara_hold
 .include adc.inc
 
 .tran 0.1n {t_end+10n}
-.save v(vdd) v(vout) v(adc) v(adcn) v(clk) v(vin_source) v(stress) i(vvdd)
+.save v(vdd) v(vout) v(adc) v(adcn) v(clk) v(vin_source) v(stress) v(sampler_stress) v(junction) i(vvdd)
 
 .control
 run
@@ -77,6 +77,10 @@ meas tran idd_mean avg i(vvdd) from=$&idd_from to=$&idd_to
 * take the worst switch stress from the supply on
 meas tran stress_end when v(clk)=$&vhalf fall=13
 meas tran stress_peak max v(stress) from=$&supply_on to=$&stress_end
+meas tran sampler_stress_peak max v(sampler_stress) from=$&supply_on to=$&stress_end
+
+* take the worst junction forward bias over the whole run, supply ramp included
+meas tran junction_peak max v(junction)
 
 let settle_up_ns = settle_up*1e9
 let settle_down_ns = settle_down*1e9
@@ -87,11 +91,15 @@ end
 let error_mv = error*1e3
 let idd_ma = -idd_mean*1e3
 let stress_pct = stress_peak
+let sampler_stress_pct = sampler_stress_peak
+let bootstrap_power_up_v = junction_peak
 echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 echo "settle_ns = $&settle_ns"
 echo "error_mv = $&error_mv"
 echo "idd_ma = $&idd_ma"
 echo "stress_pct = $&stress_pct"
+echo "sampler_stress_pct = $&sampler_stress_pct"
+echo "bootstrap_power_up_v = $&bootstrap_power_up_v"
 .endc
 .end

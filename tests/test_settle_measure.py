@@ -18,10 +18,23 @@ STRESS = {"125": "XMhigh peak vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=
           "110": "XMlow middle vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"}
 
 
+# A diffusion 0.3 V and a well diode 0.45 V below their bodies
+JUNCTIONS = ["Bbelow below vss V={-0.3}", "Blower lower vss V={-0.45}",
+             "XMforward below vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "XDforward vss lower sky130_fd_pr__model__parasitic__diode_ps2dn area=1 perim=4"]
+
+# A feedback switch at 115 % and its dummy at 105 %
+SAMPLER = ["* Toy top-plate devices with known terminal voltages", ".subckt fh_sampler vdd vss bot top out p1e p1eb",
+           "Bhigh high vss V={1.15*v(vdd)}", "Blow low vss V={1.05*v(vdd)}",
+           "XMfb high vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+           "XMdum low vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+           ".ends fh_sampler", ""]
+
+
 def bootstrap(order):
     lines = ["* Toy switch with known terminal voltages", ".subckt fh_bootstrap vdd vss in out on onb",
              "Bpeak peak vss V={1.25*v(vdd)}", "Bmiddle middle vss V={1.1*v(vdd)}"]
-    return "\n".join(lines + [STRESS[key] for key in order] + [".ends fh_bootstrap", ""])
+    return "\n".join(lines + [STRESS[key] for key in order] + JUNCTIONS + [".ends fh_bootstrap", ""])
 
 
 def figures(tmp_path, params, order=("125", "110")):
@@ -37,6 +50,7 @@ def figures(tmp_path, params, order=("125", "110")):
     circuits.mkdir()
     shutil.copy(ROOT / "tests" / "cases" / "toy_hold.spice", circuits / "fujara_hold.spice")
     (circuits / "fh_bootstrap.spice").write_text(bootstrap(order))
+    (circuits / "fh_sampler.spice").write_text("\n".join(SAMPLER))
     benches = tmp_path / "benches"
     benches.mkdir()
     for name in ("settle.sp", "supplies.inc", "adc.inc"):
@@ -46,7 +60,7 @@ def figures(tmp_path, params, order=("125", "110")):
 
     # Load the models and the toy's switch, and set the test's parameters
     deck = (benches / "settle.sp").read_text()
-    extra = f".lib {MODELS} tt\n.include ../circuits/fh_bootstrap.spice\n.param vdd=1.8\n" + "".join(
+    extra = f".lib {MODELS} tt\n.include ../circuits/fh_bootstrap.spice\n.include ../circuits/fh_sampler.spice\n.param vdd=1.8\n" + "".join(
         f".param {name}={value}\n" for name, value in params.items())
     deck = deck.replace(".control", extra + ".control", 1)
     (benches / "settle.sp").write_text(deck)
@@ -55,7 +69,8 @@ def figures(tmp_path, params, order=("125", "110")):
     print("running ngspice on the toy sample-and-hold with", params)
     done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=benches, capture_output=True, text=True, timeout=600)
     found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout))
-    wanted = {"settle_ns", "settle_up_ns", "settle_down_ns", "error_mv", "idd_ma", "stress_pct"}
+    wanted = {"settle_ns", "settle_up_ns", "settle_down_ns", "error_mv", "idd_ma", "stress_pct", "sampler_stress_pct",
+              "bootstrap_power_up_v"}
     assert done.returncode == 0 and wanted <= found.keys(), done.stdout[-3000:] + done.stderr[-3000:]
     return {name: float(found[name]) for name in wanted}
 
@@ -73,6 +88,8 @@ def test_worse_step_is_the_slower_fall(tmp_path):
     assert found["error_mv"] < 0.1
     assert found["idd_ma"] == pytest.approx(1.8 / 4.5e3 * 1e3 + 0.01, abs=0.002)
     assert found["stress_pct"] == pytest.approx(125, abs=0.5)
+    assert found["sampler_stress_pct"] == pytest.approx(115, abs=0.5)
+    assert found["bootstrap_power_up_v"] == pytest.approx(0.45, abs=0.005)
 
 
 def test_worse_step_is_the_slower_rise(tmp_path):

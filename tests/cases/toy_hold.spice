@@ -8,6 +8,7 @@ Xhold vdd vss vin vout vref iref clk slow vout fujara_hold_open
 .subckt fujara_hold_open vdd vss vin vout vref iref clk slow aout
 Xinput vdd vss vin held clk clk fh_bootstrap
 Xflip vdd vss aout held clk clk fh_bootstrap
+Xsampler vdd vss held top aout clk clk fh_sampler
 
 * track vin while clk is low, with a time constant of capture_tau on 1 pF
 Bcapture vss held I={v(clk) < v(vdd)/2 ? (v(vin)-v(held))/(capture_tau/1p) : 0}
