@@ -12,9 +12,9 @@ XM3 sample_n clk_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=
 XM4 sample_n hold_done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
 XM5 sample_n clk_bar sample_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 XM6 sample_stack hold_done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
-XM7 hold_n p1e_low vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
+XM7 hold_n p1e_seen vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
 XM8 hold_n sample_done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load, drives two small gates
-XM9 hold_n p1e_low hold_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
+XM9 hold_n p1e_seen hold_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 XM10 hold_stack sample_done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 
 * drive p1e and p1eb from the clock
@@ -38,65 +38,71 @@ XM25 p1eb p1eb_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=
 XM26 p1eb p1eb_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 30 fF edge in about 0.15 ns
 
 * sense p1e at its pin
-XM27 p1e_low p1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
-XM28 p1e_low p1e vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the p1e driver
+* Only the edges that follow p1e closing are slow. p2 then stays closed for about 1 ns at tt after
+* p1e closes, which lets the top plate move while the bottom plate is still driven.
+XM27 p1e_low p1e vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise keeps p2 rising on time
+XM28 p1e_low p1e vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p2 overlap
+XM29 p1e_high p1e_low vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p2 overlap
+XM30 p1e_high p1e_low vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast fall keeps p2 rising on time
+XM31 p1e_seen p1e_high vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise keeps p2 rising on time
+XM32 p1e_seen p1e_high vss vss sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p2 overlap
 
 * delay p1 behind the latch
-XM29 sample sample_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM30 sample sample_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
-XM31 sample_slow sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
-XM32 sample_slow sample vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
-XM33 late_slow sample_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
-XM34 late_slow sample_slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
-XM35 late_n late_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM36 late_n late_slow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge
-XM37 late late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM38 late late_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
+XM33 sample sample_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM34 sample sample_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
+XM35 sample_slow sample vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
+XM36 sample_slow sample vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
+XM37 late_slow sample_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1e to p1 delay
+XM38 late_slow sample_slow vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1e to p1 delay
+XM39 late_n late_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM40 late_n late_slow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ restores the edge
+XM41 late late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM42 late late_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
 
 * drive p1 and p1b
-XM39 late_pass vdd late_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
-XM40 late_pass vss late_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
-XM41 p1_ngate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM42 p1_ngate late vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM43 p1_pgate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM44 p1_pgate late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM45 p1 p1_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM46 p1 p1_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
-XM47 p1b_ngate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM48 p1b_ngate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM49 p1b_pgate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM50 p1b_pgate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM51 p1b p1b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM52 p1b p1b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM43 late_pass vdd late_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
+XM44 late_pass vss late_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
+XM45 p1_ngate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM46 p1_ngate late vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM47 p1_pgate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM48 p1_pgate late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM49 p1 p1_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM50 p1 p1_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM51 p1b_ngate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM52 p1b_ngate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM53 p1b_pgate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM54 p1b_pgate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM55 p1b p1b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM56 p1b p1b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 
 * drive p2 and p2b
-XM53 hold hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM54 hold hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
-XM55 hold_pass vdd hold_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
-XM56 hold_pass vss hold_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
-XM57 p2_ngate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM58 p2_ngate hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM59 p2_pgate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM60 p2_pgate hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM61 p2 p2_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM62 p2 p2_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
-XM63 p2b_ngate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
-XM64 p2b_ngate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
-XM65 p2b_pgate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
-XM66 p2b_pgate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM67 p2b p2b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
-XM68 p2b p2b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM57 hold hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
+XM58 hold hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one stage load
+XM59 hold_pass vdd hold_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
+XM60 hold_pass vss hold_n vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
+XM61 p2_ngate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM62 p2_ngate hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM63 p2_pgate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM64 p2_pgate hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM65 p2 p2_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM66 p2 p2_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
+XM67 p2b_ngate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
+XM68 p2b_ngate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
+XM69 p2b_pgate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
+XM70 p2b_pgate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
+XM71 p2b p2b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM72 p2b p2b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 
 * delay the feedback
 * The p1 and p2 feedback is taken ahead of the output stages. Their delays match, so the gaps
 * at the pins follow the long-channel inverters below.
-XM69 done_slow late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
-XM70 done_slow late_n vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
-XM71 sample_done done_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
-XM72 sample_done done_slow vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
-XM73 hold_slow hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1 gap
-XM74 hold_slow hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1 gap
-XM75 hold_done hold_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1 gap
-XM76 hold_done hold_slow vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1 gap
+XM73 done_slow late_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
+XM74 done_slow late_n vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
+XM75 sample_done done_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.7 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p1 to p2 gap
+XM76 sample_done done_slow vss vss sky130_fd_pr__nfet_01v8 L=0.7 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p1 to p2 gap
+XM77 hold_slow hold_n vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1 gap
+XM78 hold_slow hold_n vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1 gap
+XM79 hold_done hold_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.6 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long channel sets the p2 to p1 gap
+XM80 hold_done hold_slow vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the p2 to p1 gap
 
 .ends fh_clkgen

@@ -38,6 +38,14 @@ def stage(a, out, wn, wp, load):
 def slow(a, y, l, what):
     return inv(a, y, 0.42, 0.84, l, f"long channel sets {what}", f"long channel sets {what}")
 
+def slow_fall(a, y, l, what):
+    return [dev("p", y, a, "vdd", 0.84, 0.15, "fast rise keeps p2 rising on time"),
+            dev("n", y, a, "vss", 0.42, l, f"long channel sets {what}")]
+
+def slow_rise(a, y, l, what):
+    return [dev("p", y, a, "vdd", 0.42, l, f"long channel sets {what}"),
+            dev("n", y, a, "vss", 0.42, 0.15, "fast fall keeps p2 rising on time")]
+
 out = ["* Non-overlapping clock generator",
        "* Typed out by circuits/gen_clkgen.py; change the script, not this file",
        ".subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b", ""]
@@ -49,7 +57,7 @@ out += [""]
 out += ["* cross-couple the nand pair",
         "* The hold side is released by p1e itself, so p2 opens only once the feedback switch is closed."]
 out += nand("clk_bar", "hold_done", "sample_n", "sample_stack")
-out += nand("p1e_low", "sample_done", "hold_n", "hold_stack")
+out += nand("p1e_seen", "sample_done", "hold_n", "hold_stack")
 out += [""]
 
 out += ["* drive p1e and p1eb from the clock",
@@ -61,8 +69,12 @@ out += stage("early", "p1e", 2, 4, 45)
 out += stage("early_pass", "p1eb", 1.5, 3, 30)
 out += [""]
 
-out += ["* sense p1e at its pin"]
-out += inv("p1e", "p1e_low", 0.42, 0.84, 0.15, "light load on the p1e driver", "twice the nfet for equal edges")
+out += ["* sense p1e at its pin",
+        "* Only the edges that follow p1e closing are slow. p2 then stays closed for about 1 ns at tt after",
+        "* p1e closes, which lets the top plate move while the bottom plate is still driven."]
+out += slow_fall("p1e", "p1e_low", 1, "the p1e to p2 overlap")
+out += slow_rise("p1e_low", "p1e_high", 1, "the p1e to p2 overlap")
+out += slow_fall("p1e_high", "p1e_seen", 1, "the p1e to p2 overlap")
 out += [""]
 
 out += ["* delay p1 behind the latch"]
