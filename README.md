@@ -21,7 +21,8 @@ In the sample phase (`clk` low) the input switch connects `vin` to the bottom pl
 the amplifier in unity gain, so the top plate sits at `vref` plus the amplifier's offset. At `clk` rising the feedback
 switch opens first (p1e), then the input switch (p1), so the charge on the top plate does not depend on the signal. The
 flip switch (p2) then connects the bottom plate to `vout`, and the output settles to the sampled input with the
-amplifier's offset cancelled.
+amplifier's offset cancelled. At `clk` falling the feedback switch closes while the flip switch is still closed, then
+the flip switch opens and the input switch closes, so each plate of Cs moves only while the other is driven.
 
 ## Results
 
@@ -64,14 +65,16 @@ the sample phase `vout` rests at `vref`. Each hold settles to the sample, and th
 After each opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is
 read just before the opening.
 
-The project's own clock rows hold the phases of the clock generator:
+The project's own clock rows hold the phases of the clock generator. Their figures come from `signoff sim` runs of the
+clock bench alone, after the change of the sample-phase order:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.17 | 1.68 | 0.92 |
-| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.42 | 0.63 | 0.32 |
-| clock_gap_min: shortest gap between phases | at least 0.3 ns | 0.44 | 0.63 | 0.35 |
-| clock_gap_max: longest gap between phases | at most 2 ns | 0.83 | 1.19 | 0.66 |
+| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.19 | 1.71 | 0.94 |
+| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.50 | 0.75 | 0.38 |
+| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.09 | 1.56 | 0.86 |
+| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.52 | 0.74 | 0.42 |
+| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.78 | 1.12 | 0.62 |
 
 ## Ports
 
@@ -109,12 +112,13 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 
 | Bench | Deck | Figures |
 |---|---|---|
-| settle | settle.sp | `settle_ns`, from `clk` rising to the last exit of +-0.8 mV around the value 1 ns before the ADC opens, worse of a 0.5 to 1.3 V step and a 1.3 to 0.5 V step, each followed by a hold four times as long; `error_mv`, the largest held-minus-input at the ADC's opening over every hold from the second period on, stretched holds and a step up and a step down with normal holds included; `idd_ma`, the mean of `vdd` and `iref` current over two normal periods; `stress_pct`, the largest terminal-pair voltage of any MOS in either bootstrapped switch over the instantaneous supply |
+| settle | settle.sp | `settle_ns`, from `clk` rising to the last exit of +-0.8 mV around the value 1 ns before the ADC opens, worse of a 0.5 to 1.3 V step and a 1.3 to 0.5 V step, each followed by a hold four times as long; `error_mv`, the largest held-minus-input at the ADC's opening over every hold from the second period on, stretched holds and a step up and a step down with normal holds included; `idd_ma`, the mean of `vdd` and `iref` current over two normal periods; `stress_pct`, the largest terminal-pair voltage of any MOS in either bootstrapped switch over the instantaneous supply; `sampler_stress_pct`, the same for the feedback switch and its dummy; `bootstrap_power_up_v`, the largest forward bias of any diffusion or well junction in either bootstrapped switch, supply ramp included |
 | loop_hold, loop_sample | loop_hold.sp, loop_sample.sp, loop.inc | `pm_deg`, `ugf_mhz`, by double injection at the amplifier output with `clk` held in the phase; 1 GOhm ties take their levels from a clocked transient, and the deck fails unless `vout` and the top plate are within 10 mV of them |
 | gain | gain.sp | `gain_db` of `fh_core` with the output held at its level by a DC servo |
 | offset | offset.sp | `offset_mv` at a 0.9 V input, from an operating point, over two periods |
 | sfdr | sfdr.sp, sfdr.py | `sfdr_db` of 64 held samples of a 0.8 Vpp sine at 31/64 of 10 MHz after 8 periods of lead-in |
-| clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
+| clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `p1e_overlap_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
+| overrange | overrange.sp | `recovery_mv`, the held-minus-input of the first in-range sample after a sample at `vss` and one at `vdd`; `stress_pct` and `sampler_stress_pct` as in settle |
 
 The measurements that the project writes have their own tests in tests/: sfdr.py on coherent sines with known spurs and
 on bad sample files, the double-injection loop gain on a two-pole loop with a known margin, and the settle bench on a
@@ -129,7 +133,7 @@ You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT
 |---|---|
 | `make sim` | The main job: the settle bench in both modes and the SFDR bench at the typical corner, with their figures |
 | `make test` | The tests of the project's own measurements, then `signoff run signoff/fujara_hold.toml` whole, then the pending list |
-| `make benches` | Types out the settle bench's clock schedule and stress probes (benches/gen_settle.py) after a change to the bootstrapped switch |
+| `make benches` | Types out the settle and overrange benches' schedules and the stress and junction probes (benches/gen_settle.py) after a change to the switches |
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 
 `signoff` judges every bench of signoff/fujara_hold.toml against the specification's limits at the typical, slow-cold
