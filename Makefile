@@ -2,7 +2,7 @@
 CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
 
-.PHONY: sim test benches circuits check-generated pending
+.PHONY: sim test benches circuits check-generated pending tolerance crossings
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -23,6 +23,21 @@ sim: check-generated
 	-signoff sim $(CONFIG) settle --corner tt --at slow=0
 	-signoff sim $(CONFIG) settle --corner tt --at slow=1
 	-signoff sim $(CONFIG) sfdr --corner tt
+
+# Every bench at tt in fast mode, at the chosen tolerance and ten times tighter
+tolerance: check-generated
+	$(PYTHON) records/tolerance.py
+
+# Short benches at every crossing of the ranges, outside CI
+# A missed row makes signoff sim exit non-zero, so each bench goes on and the table marks the miss.
+CROSSING_BENCHES := gain loop_hold loop_sample clock
+crossings: check-generated
+	$(PYTHON) records/gen_crossings.py
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench"; \
+	  signoff sim build/crossings/crossings_all.toml $$bench > build/crossings/$$bench.log 2>&1 || true; \
+	done
+	$(PYTHON) records/crossings_table.py
 
 # Measurement tests, the whole sign-off, then what is still open
 test: check-generated

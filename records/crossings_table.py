@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Crossings record"""
+
+import csv
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "build" / "crossings" / "crossings_all.toml"
+RECORD = ROOT / "doc" / "crossings.rst"
+
+# Read the rows and the crossings
+config = tomllib.loads(CONFIG.read_text())
+specs = {row["name"]: row for row in config["spec"]}
+corners = [corner["name"] for corner in config["corner"]]
+benches = [bench["name"] for bench in config["bench"]]
+
+# Take the worst figure of each row at each crossing
+worst = {}
+for bench in benches:
+    table = ROOT / "build" / "signoff" / f"crossings_all.sim.{bench}" / "spec" / "values.csv"
+    if not table.exists():
+        sys.exit(f"crossings_table.py: no run of {bench} under build/signoff")
+    with table.open() as handle:
+        for line in csv.DictReader(handle):
+            spec = specs[line["row"]]
+            corner = line["where"].split()[0]
+            value = float(line["value"])
+            key = (line["row"], corner)
+            pick = max if "max" in spec else min
+            worst[key] = value if key not in worst else pick(worst[key], value)
+
+# Check that every row has a figure at every crossing it applies to
+missing = [f"{row} at {corner}" for row, spec in specs.items() for corner in spec.get("corners", corners)
+           if (row, corner) not in worst]
+if missing:
+    sys.exit("crossings_table.py: no figure for " + ", ".join(missing))
+
+
+def verdict(row, value):
+    spec = specs[row]
+    if "max" in spec and value > spec["max"]:
+        return f"**{value:.4g}**"
+    if "min" in spec and value < spec["min"]:
+        return f"**{value:.4g}**"
+    return f"{value:.4g}"
+
+
+# Write the record
+names = list(specs)
+header = ["Crossing"] + [f"{row} ({'max' if 'max' in specs[row] else 'min'} {specs[row].get('max', specs[row].get('min'))})" for row in names]
+table = [".. list-table::", "   :header-rows: 1", ""]
+table.append("   * - " + header[0])
+table += [f"     - {cell}" for cell in header[1:]]
+failed = []
+for corner in corners:
+    table.append(f"   * - {corner}")
+    for row in names:
+        if (row, corner) in worst:
+            cell = verdict(row, worst[(row, corner)])
+            if cell.startswith("**"):
+                failed.append(f"{row} at {corner}")
+        else:
+            cell = ""
+        table.append(f"     - {cell}")
+revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+RECORD.write_text("\n".join([
+    "Crossings", "=========", "",
+    "Each crossing is a process corner at a supply end and a temperature end, named process, supply and",
+    "temperature (lowv is 1.62 V, highv 1.98 V, cold -40 C, hot 85 C), and tt with the passives at their high",
+    "end at -40 C and their low end at 85 C at 1.8 V. Each cell is the worst figure over the row's modes and",
+    f"output levels, on the schematic, from ``make crossings`` at revision {revision}. A figure in bold misses",
+    "its row.", "", *table, "",
+    "Missed: " + (", ".join(failed) if failed else "none") + ".", ""]))
+print(f"crossings_table.py: {len(failed)} missed, recorded in {RECORD.relative_to(ROOT)}")
