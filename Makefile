@@ -2,7 +2,7 @@
 CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
 
-.PHONY: sim test benches circuits check-generated pending
+.PHONY: sim test benches circuits check-generated pending layout
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -11,6 +11,11 @@ benches:
 # Type out the clock generator's netlist
 circuits:
 	$(PYTHON) circuits/gen_clkgen.py
+
+# Draw fh_core from its Magic script into build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/fh_core.tcl
 
 # Check that every generated file matches its generator
 check-generated:
@@ -24,8 +29,8 @@ sim: check-generated
 	-signoff sim $(CONFIG) settle --corner tt --at slow=1
 	-signoff sim $(CONFIG) sfdr --corner tt
 
-# Measurement tests, the whole sign-off, then what is still open
-test: check-generated
+# Measurement tests, the layout, the whole sign-off, then what is still open
+test: check-generated layout
 	$(PYTHON) -m pytest -v tests
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
