@@ -12,6 +12,6 @@ no XD1, and LVS fails on it and on nothing else:
     (1 model__parasitic__diode_ps2dn pin 2, 1 pfet_01v8 source/drain, 2 pfet_01v8_lvt body, 2 pfet_01v8_lvt source/drain)
 
 Every transistor and the capacitor match. The drawn well is 17.4 by 20.61 um, 359 um2 with 76 um of perimeter, against
-the schematic's estimate of 300 um2 and 80 um. The extracted netlist has no junction on ``tail`` either, so the gain
-row runs without it. The mismatch is not mended in the layout: a photodiode marker would only imitate the device. It
+the schematic's estimate of 300 um2 and 80 um. The extracted netlist carries the well as 40 fF of plain capacitance
+from ``tail`` to ``vss``, with no junction, and the gain row runs on that. The mismatch is not mended in the layout: a photodiode marker would only imitate the device. It
 waits for a decision on how the schematic or the sign-off set-up should carry a well junction.
