@@ -3,10 +3,9 @@
 
 * input pair
 * The pair is pfet_01v8_lvt because pfet_01v8 needs its source above 1.62 V with the gates at 0.55 V at ss and -40 C.
-* Its n-well is tied to the common source, so the well junction to the substrate is drawn as XD1.
+* Its n-well is tied to the common source. The extracted layout carries that well's junction capacitance to the substrate.
 XM1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm1 of 220 uS at 30 uA for GBW = gm1/Cc near 48 MHz (Design procedure for a two-stage operational amplifier, Calculation of initial values); L of 2 raises the tail, which keeps XM2's drain-source voltage up at fs and 85 C
 XM2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM1
-XD1 vss tail sky130_fd_pr__model__parasitic__diode_ps2dn area=300 perim=80 $ pair n-well, about 10 um by 30 um
 
 * mirror load
 XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ long for first-stage gain, mirror pole gm3/(2 Cgs3) still above 10 GBW (Design procedure for a two-stage operational amplifier, Calculation of initial values)
