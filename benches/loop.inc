@@ -26,18 +26,32 @@ Vadcn adcn 0 {phase*vdd}
 Vadcp adcp 0 {(1-phase)*vdd}
 
 * Bench-only ties of 1 GOhm hold the levels that the clocked circuit keeps on nodes with no DC path.
+* Junction leakage at 85 C takes up to half the level of a boosted node from its 1 GOhm tie, which the clocked
+* circuit never sees in a 50 ns phase. For the operating point of the AC run a servo tie therefore holds each
+* boosted node exactly at DC, and acts as 1e6 H there, above 6 GOhm from 1 MHz up. It is off in the transient.
+.subckt servo_tie node level
+Esense error 0 level node 1
+Lhold error held 1e9
+Vcurrent held sense 0
+Rsense sense 0 1
+Fpush 0 node Vcurrent 0
+.ends servo_tie
 * In the hold the top plate follows a servo that puts vout at its level.
 Bservo servo 0 V={0.55+10*(v(vout)-v(target))*phase}
 Vtarget target 0 0.9
 Rtie_top servo xdut.top 1g
 Vtie_input_gate tie_input_gate 0 0
 Rtie_input_gate tie_input_gate xdut.xinput.gate 1g
+Xservo_input_gate xdut.xinput.gate tie_input_gate servo_tie
 Vtie_input_top tie_input_top 0 0
 Rtie_input_top tie_input_top xdut.xinput.top 1g
+Xservo_input_top xdut.xinput.top tie_input_top servo_tie
 Vtie_flip_gate tie_flip_gate 0 0
 Rtie_flip_gate tie_flip_gate xdut.xflip.gate 1g
+Xservo_flip_gate xdut.xflip.gate tie_flip_gate servo_tie
 Vtie_flip_top tie_flip_top 0 0
 Rtie_flip_top tie_flip_top xdut.xflip.top 1g
+Xservo_flip_top xdut.xflip.top tie_flip_top servo_tie
 
 .control
 * Each analysis opens a new plot, so values that cross analyses are kept in variables.
@@ -60,6 +74,11 @@ foreach level 0.5 0.8 1.3
   alter vtie_flip_gate dc=0
   alter vtie_flip_top dc=0
 
+  alter @f.xservo_input_gate.fpush[gain] = 0
+  alter @f.xservo_input_top.fpush[gain] = 0
+  alter @f.xservo_flip_gate.fpush[gain] = 0
+  alter @f.xservo_flip_top.fpush[gain] = 0
+
   * run the clock for three periods and read the levels at the end of the fourth measured phase
   tran 0.1n $stop_time
   meas tran input_gate find v(xdut.xinput.gate) at=$read_time
@@ -68,19 +87,29 @@ foreach level 0.5 0.8 1.3
   meas tran flip_top find v(xdut.xflip.top) at=$read_time
   meas tran clocked_vout find v(vout) at=$read_time
   set clocked = "$&clocked_vout"
+  set input_gate_level = "$&input_gate"
+  set input_top_level = "$&input_top"
+  set flip_gate_level = "$&flip_gate"
+  set flip_top_level = "$&flip_top"
   alter vtie_input_gate dc=$&input_gate
   alter vtie_input_top dc=$&input_top
   alter vtie_flip_gate dc=$&flip_gate
   alter vtie_flip_top dc=$&flip_top
 
   * check that the operating point is the clocked one
+  alter @f.xservo_input_gate.fpush[gain] = 1000
+  alter @f.xservo_input_top.fpush[gain] = 1000
+  alter @f.xservo_flip_gate.fpush[gain] = 1000
+  alter @f.xservo_flip_top.fpush[gain] = 1000
   op
   let vout_now = v(vout)
   let top_now = v(xdut.top)
   let vout_error = abs(vout_now - $clocked)
   let top_error = abs(top_now - v(vref))
+  let tie_error = abs(v(xdut.xinput.gate) - $input_gate_level) + abs(v(xdut.xinput.top) - $input_top_level)
+  let tie_error = tie_error + abs(v(xdut.xflip.gate) - $flip_gate_level) + abs(v(xdut.xflip.top) - $flip_top_level)
   echo "level $level: vout $&vout_now V against $clocked V clocked, top plate $&top_now V"
-  if vout_error > 0.01 | top_error > 0.01
+  if vout_error > 0.01 | top_error > 0.01 | tie_error > 0.01
     echo "Error: the operating point at level $level is not the one that the clocked circuit holds"
     set failed = 1
   end
