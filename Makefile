@@ -2,7 +2,7 @@
 CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
 
-.PHONY: sim test benches circuits check-generated pending layout tolerance crossings
+.PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -16,6 +16,14 @@ circuits:
 layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/fh_core.tcl
+
+# Extract fh_core and merge its parallel fingers
+# The sign-off configurations read the merged netlist, so Magic's own extraction comes from a copy without it.
+extract: layout
+	mkdir -p build/extracted
+	sed '/^extracted = /d' signoff/fh_core.toml > build/extracted/fh_core_magic.toml
+	signoff extract build/extracted/fh_core_magic.toml fh_core
+	$(PYTHON) layout/merge_fingers.py
 
 # Check that every generated file matches its generator
 check-generated:
@@ -45,7 +53,7 @@ crossings: check-generated
 	$(PYTHON) records/crossings_table.py
 
 # Measurement tests, the layout, the whole sign-off, then what is still open
-test: check-generated layout
+test: check-generated extract
 	$(PYTHON) -m pytest -v tests
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
