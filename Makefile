@@ -55,7 +55,9 @@ crossings: check-generated
 # Measurement tests, the layout, the whole sign-off, then what is still open
 test: check-generated extract
 	$(PYTHON) -m pytest -v tests
+	signoff run signoff/fh_core.toml
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:

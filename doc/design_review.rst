@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation at the worst corners. Every finding
 changed the plan, and none eased a limit of the specification. A second reading of the plan and the specification
-added R11 and R12. The last column names the test or run that covers each finding.
+added R11 and R12. The first circuit was then read as netlists and waveforms and run at crossings of the ranges, at a
+tighter simulator tolerance and with inputs outside the range (R13 to R17), and the revised plan was read once more
+(R18 to R22). R20 and R22 concern the model and the sampled noise and come with them. The last column names the test
+or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -100,3 +103,62 @@ added R11 and R12. The last column names the test or run that covers each findin
        the main device reads 97.2 %, but the discharge device still reads 100.7 % at the turn-off after a 1.3 V sample,
        and clock overshoot sets a worse figure elsewhere, so the stress row stands in signoff/pending.
      - settle bench (``stress_pct``, row stress) at every corner
+   * - R13
+     - At 1.62 V and 85 C with ``vout`` at 1.3 V the gain bench read 66.5 dB at ff and 60.3 dB at fs, and the hold
+       loop bench 27 and 14 deg, while a transient step to 1.3 V at fs settled without ringing.
+     - high
+     - The loop bench was wrong: its 1 GOhm ties lost the boosted gates to junction leakage at 85 C, so the flip
+       switch was off in the operating point. A servo tie now holds those nodes at DC (failure note
+       bench-loop-tie-leakage). The gain loss is mostly the first stage, whose XM2 runs out of drain voltage at fs;
+       the pair, the mirror load and the second stage were resized (doc/attempts/gain_headroom.rst). fs at 1.62 V,
+       85 C and 1.3 V still reads 64.5 dB and stands in signoff/pending.
+     - signoff/crossings.toml (rows gain and pm_hold at the low supply and 85 C), ``make crossings``
+   * - R14
+     - p1e closed before p1 at the start of the sample phase, so the bottom plate floated while the top plate was
+       pulled up, and after a sample at ``vdd`` the flip switch read 126 %.
+     - high
+     - p1e now closes while p2 is still closed, then p2 opens, then p1 closes. The overrange bench holds ``vin`` at
+       0 V and at ``vdd`` for one sample each. The first in-range sample after each is within 1 mV, but the switches
+       still read 101 to 106 % and the top-plate devices 120 to 127 % there, which stand in signoff/pending.
+     - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
+       overrange_recovery, overrange_stress, overrange_sampler_stress)
+   * - R15
+     - No simulator tolerance was set, so ngspice ran at reltol 1e-3, about the settle band, and SFDR, ``error_mv``,
+       ``idd_ma`` and ``stress_pct`` moved by up to 20 dB, 0.35 mV, 18 uA and 3 % at reltol 1e-5.
+     - high
+     - Every configuration sets reltol to 1e-4, and a tolerance run at tt compares every bench with ten times
+       tighter.
+     - ``make tolerance``, recorded in doc/tolerance.rst
+   * - R16
+     - The settle band was 0.8 mV, wider than 0.1 % of the 0.5 V final value after the step down.
+     - medium
+     - The band is 0.1 % of the final value and never wider than 0.8 mV.
+     - settle bench (rows settle_fast, settle_slow), test_step_down_is_held_to_a_tenth_of_a_percent in
+       tests/test_settle_measure.py
+   * - R17
+     - During the supply ramp the n-well of each boost capacitor's charging PMOS lags ``vdd`` by up to 0.78 V, so its
+       p+ source forward-biases the well at every power-up.
+     - high
+     - Measured, not yet mended: the settle bench prints ``bootstrap_power_up_v`` (0.91 V at tt with the new clock
+       order), and the item stands in signoff/pending until the switch is reworked with the stress row.
+     - settle bench (``bootstrap_power_up_v``)
+   * - R18
+     - XM6 runs at the density of XM5, and the ss, 1.62 V, 85 C case was in no budget line or crossing.
+     - medium
+     - The budget line is the gain itself, at least 72 dB at 1.3 V, 1.62 V and 85 C on ss, ff and fs. In fast mode it
+       reads 71.8 dB at ss, 69.2 dB at ff and 64.5 dB at fs after three recorded attempts, so the row stands in
+       signoff/pending with its figures.
+     - signoff/crossings.toml (row gain_headroom), doc/attempts/gain_headroom.rst
+   * - R19
+     - Closing p1 before p1e lets the top plate float below ``vss``, and no bench read the top-plate devices.
+     - high
+     - The clock order of R14, and ``sampler_stress_pct`` from the settle and overrange benches. The runs show a
+       second dip that the order cannot cure: when p2 flips the bottom plate onto ``vout``, still at ``vref``, the
+       floating top plate falls to -67 mV at tt and the dummy reads 103 to 106 %. The rows stand in signoff/pending.
+     - settle bench (row sampler_stress), overrange bench (row overrange_sampler_stress)
+   * - R21
+     - The p1e lead was 0.32 ns at ff_hot, and ff at -40 C and 1.98 V, never run, gave 0.26 to 0.29 ns.
+     - high
+     - The short benches run at every process corner at both supply and temperature ends and at the passives'
+       crossings. The new clock generator reads 0.35 ns of lead and gap at ff, -40 C, 1.98 V.
+     - ``make crossings``, recorded in doc/crossings.rst; signoff/crossings.toml (clock rows at ff_highv_cold)

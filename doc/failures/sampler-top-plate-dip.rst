@@ -8,6 +8,11 @@ feedback switch, whose gate p1eb is at ``vdd`` in the hold phase, sees 103.7 % o
 After a sample at ``vdd`` the held value lies above the amplifier's output range, so the top plate stays near -0.45 V
 for a few nanoseconds and the dummy sees 120 to 127 %.
 
-The dip does not depend on the sample-phase clock order (103.8 % at tt with the old order). Candidate fixes are a flip
-switch that closes slowly enough for the amplifier to follow, a higher ``vref``, or a lower gate level for the dummy.
-None of them is made yet, so the rows sampler_stress and overrange_sampler_stress fail.
+The dip does not depend on the sample-phase clock order (103.8 % at tt with the old order). The top plate floats
+when p2 closes, by design, so it must move with the bottom plate. The bottom plate shares its charge with the output
+node, which holds about 1 pF of amplifier drains, Cc and switch junctions against the 0.2 pF of Cs in series with
+the top plate's parasitics, so it falls by nearly all of ``vin - vref`` and the top plate by about 0.8 of that. The
+top plate stays at or above ``vss`` only while that is below ``vref``, which holds for inputs up to about 1.2 V. A flip
+switch slow enough for the amplifier to follow would take several nanoseconds from a settle time that now has 3.5 ns
+of margin, and ``vref`` is fixed by the tail headroom at ss_cold. The cure belongs to the sampling network and is not
+made yet, so the rows sampler_stress and overrange_sampler_stress stand in signoff/pending with their figures.

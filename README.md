@@ -93,13 +93,13 @@ clock bench alone, after the change of the sample-phase order:
 | Cell | File | Contents |
 |---|---|---|
 | `fujara_hold` | circuits/fujara_hold.spice | top level, wiring and wire-load estimates; `fujara_hold_open` is the same circuit with the amplifier output on a port of its own, for the loop benches |
-| `fh_core` | circuits/fh_core.spice | `fh_amp` (circuits/fh_amp.spice) and `fh_bias` (circuits/fh_bias.spice) |
+| `fh_core` | circuits/fh_core.spice, layout/fh_core.tcl | `fh_amp` (circuits/fh_amp.spice) and `fh_bias` (circuits/fh_bias.spice), drawn as one cell |
 | `fh_sampler` | circuits/fh_sampler.spice | Cs, feedback switch and its dummy |
 | `fh_bootstrap` | circuits/fh_bootstrap.spice | bootstrapped NMOS switch in an isolated p-well, used as the input and the flip switch |
 | `fh_clkgen` | circuits/fh_clkgen.spice | non-overlapping p1, p1e, p2 and their inverses from `clk` |
 
 Every circuit is SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with pfet_01v8_lvt for the
-amplifier's input pair alone, and the kit's parasitic diodes for the isolated wells. All are hand-written but
+amplifier's input pair alone, and the kit's parasitic diodes for the isolated wells of the switches. All are hand-written but
 fh_clkgen.spice, whose regular stages are typed out by circuits/gen_clkgen.py (`make circuits`). The compensation capacitor is
 0.72 pF rather than the 0.6 pF first budgeted, because the sample-phase loop had only 64.5 deg at ss_cold with 0.6 pF.
 
@@ -112,8 +112,8 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 
 | Bench | Deck | Figures |
 |---|---|---|
-| settle | settle.sp | `settle_ns`, from `clk` rising to the last exit of +-0.8 mV around the value 1 ns before the ADC opens, worse of a 0.5 to 1.3 V step and a 1.3 to 0.5 V step, each followed by a hold four times as long; `error_mv`, the largest held-minus-input at the ADC's opening over every hold from the second period on, stretched holds and a step up and a step down with normal holds included; `idd_ma`, the mean of `vdd` and `iref` current over two normal periods; `stress_pct`, the largest terminal-pair voltage of any MOS in either bootstrapped switch over the instantaneous supply; `sampler_stress_pct`, the same for the feedback switch and its dummy; `bootstrap_power_up_v`, the largest forward bias of any diffusion or well junction in either bootstrapped switch, supply ramp included |
-| loop_hold, loop_sample | loop_hold.sp, loop_sample.sp, loop.inc | `pm_deg`, `ugf_mhz`, by double injection at the amplifier output with `clk` held in the phase; 1 GOhm ties take their levels from a clocked transient, and the deck fails unless `vout` and the top plate are within 10 mV of them |
+| settle | settle.sp | `settle_ns`, from `clk` rising to the last exit of a band of 0.1 % of the final value, at most 0.8 mV, around the value 1 ns before the ADC opens, worse of a 0.5 to 1.3 V step and a 1.3 to 0.5 V step, each followed by a hold four times as long; `error_mv`, the largest held-minus-input at the ADC's opening over every hold from the second period on, stretched holds and a step up and a step down with normal holds included; `idd_ma`, the mean of `vdd` and `iref` current over two normal periods; `stress_pct`, the largest terminal-pair voltage of any MOS in either bootstrapped switch over the instantaneous supply; `sampler_stress_pct`, the same for the feedback switch and its dummy; `bootstrap_power_up_v`, the largest forward bias of any diffusion or well junction in either bootstrapped switch, supply ramp included |
+| loop_hold, loop_sample | loop_hold.sp, loop_sample.sp, loop.inc | `pm_deg`, `ugf_mhz`, by double injection at the amplifier output with `clk` held in the phase; 1 GOhm ties take their levels from a clocked transient, a servo tie holds the boosted nodes at those levels in the operating point, and the deck fails unless `vout`, the top plate and every tied node are within 10 mV of them |
 | gain | gain.sp | `gain_db` of `fh_core` with the output held at its level by a DC servo |
 | offset | offset.sp | `offset_mv` at a 0.9 V input, from an operating point, over two periods |
 | sfdr | sfdr.sp, sfdr.py | `sfdr_db` of 64 held samples of a 0.8 Vpp sine at 31/64 of 10 MHz after 8 periods of lead-in |
@@ -132,7 +132,11 @@ You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the settle bench in both modes and the SFDR bench at the typical corner, with their figures |
-| `make test` | The tests of the project's own measurements, then `signoff run signoff/fujara_hold.toml` whole, then the pending list |
+| `make test` | The tests of the project's own measurements, the layout of `fh_core` and its extraction, then `signoff run` of signoff/fh_core.toml, signoff/fujara_hold.toml and signoff/crossings.toml, each whole, then the pending list |
+| `make layout` | Draws `fh_core` from layout/fh_core.tcl into build/layout/fh_core.gds |
+| `make extract` | Extracts `fh_core` and merges its parallel fingers into build/extracted/fh_core_merged.spice (layout/merge_fingers.py), the netlist that every bench simulates |
+| `make tolerance` | Runs every bench at tt in fast mode at reltol 1e-4 and 1e-5 and records the moves in doc/tolerance.rst |
+| `make crossings` | Runs the short benches at the 22 crossings of the ranges, outside CI, and records doc/crossings.rst |
 | `make benches` | Types out the settle and overrange benches' schedules and the stress and junction probes (benches/gen_settle.py) after a change to the switches |
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 
