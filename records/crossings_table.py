@@ -3,7 +3,7 @@
 
 import csv
 import pathlib
-import subprocess
+import re
 import sys
 import tomllib
 
@@ -29,8 +29,8 @@ for bench in benches:
             corner = line["where"].split()[0]
             value = float(line["value"])
             key = (line["row"], corner)
-            pick = max if "max" in spec else min
-            worst[key] = value if key not in worst else pick(worst[key], value)
+            low, high = worst.get(key, (value, value))
+            worst[key] = (min(low, value), max(high, value))
 
 # Check that every row has a figure at every crossing it applies to
 missing = [f"{row} at {corner}" for row, spec in specs.items() for corner in spec.get("corners", corners)
@@ -39,18 +39,25 @@ if missing:
     sys.exit("crossings_table.py: no figure for " + ", ".join(missing))
 
 
-def verdict(row, value):
+def verdict(row, span):
     spec = specs[row]
-    if "max" in spec and value > spec["max"]:
-        return f"**{value:.4g}**"
-    if "min" in spec and value < spec["min"]:
-        return f"**{value:.4g}**"
-    return f"{value:.4g}"
+    low, high = span
+    if "max" in spec and high > spec["max"]:
+        return f"**{high:.4g}**"
+    if "min" in spec and low < spec["min"]:
+        return f"**{low:.4g}**"
+    if "min" in spec and "max" in spec and low != high:
+        return f"{low:.4g} to {high:.4g}"
+    return f"{low:.4g}" if "min" in spec else f"{high:.4g}"
 
 
 # Write the record
 names = list(specs)
-header = ["Crossing"] + [f"{row} ({'max' if 'max' in specs[row] else 'min'} {specs[row].get('max', specs[row].get('min'))})" for row in names]
+def limits(spec):
+    return ", ".join(f"{bound} {spec[bound]:g}" for bound in ("min", "max") if bound in spec)
+
+
+header = ["Crossing"] + [f"{row} ({limits(specs[row])})" for row in names]
 table = [".. list-table::", "   :header-rows: 1", ""]
 table.append("   * - " + header[0])
 table += [f"     - {cell}" for cell in header[1:]]
@@ -65,13 +72,16 @@ for corner in corners:
         else:
             cell = ""
         table.append(f"     - {cell}")
-revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+found = re.search(r"^# revision: (.+)$", CONFIG.read_text(), re.M)
+if not found:
+    sys.exit(f"crossings_table.py: {CONFIG} names no revision")
+revision = found[1]
 RECORD.write_text("\n".join([
     "Crossings", "=========", "",
     "Each crossing is a process corner at a supply end and a temperature end, named process, supply and",
     "temperature (lowv is 1.62 V, highv 1.98 V, cold -40 C, hot 85 C), and tt with the passives at their high",
     "end at -40 C and their low end at 85 C at 1.8 V. Each cell is the worst figure over the row's modes and",
-    f"output levels, on the schematic, from ``make crossings`` at revision {revision}. A figure in bold misses",
-    "its row.", "", *table, "",
+    "output levels. The benches simulate the extracted fh_core and the schematics of the other blocks, from",
+    f"``make crossings`` at revision {revision}. A figure in bold misses its row.", "", *table, "",
     "Missed: " + (", ".join(failed) if failed else "none") + ".", ""]))
 print(f"crossings_table.py: {len(failed)} missed, recorded in {RECORD.relative_to(ROOT)}")

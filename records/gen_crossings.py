@@ -2,6 +2,7 @@
 """Crossings configuration"""
 
 import pathlib
+import subprocess
 import sys
 import tomllib
 
@@ -42,8 +43,12 @@ corners.append({"name": "tt_passives_high_cold", "process": "tt", "vdd": 1.8, "t
 corners.append({"name": "tt_passives_low_hot", "process": "tt", "vdd": 1.8, "temp": 85, "res": "low", "cap": "low"})
 
 # Keep the short benches and every row that they judge
+revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff", "layout"],
+                         cwd=ROOT, capture_output=True, text=True).stdout.strip()
 text = ["# Every crossing of the specification's ranges, for the short benches",
-        "# Typed out by records/gen_crossings.py; run make crossings, never CI", "",
+        "# Typed out by records/gen_crossings.py; run make crossings, never CI",
+        f"# revision: {revision}{' with uncommitted changes' if changed else ''}", "",
         'kind = "models"', 'kit = "sky130"', "",
         "[models]", f"no_liberty = {toml_value(limits['models']['no_liberty'])}", "",
         "[spice]"]
