@@ -1,6 +1,7 @@
 # fujara-hold
 CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings
 
