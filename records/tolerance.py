@@ -41,6 +41,11 @@ def simulate(config, bench):
     return found
 
 
+# Note the revision that the runs simulate
+revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff", "layout"],
+                       cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
 # Write the tight copy of the configuration
 text = CONFIG.read_text()
 chosen = reltol(text)
@@ -66,8 +71,6 @@ for bench in (entry["name"] for entry in benches):
         print(f"tolerance.py: {row} {where}: {normal[key]:.4g} and {strict[key]:.4g}, {moved:.2f} % of the limit", flush=True)
 
 # Write the record
-revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 header = ("Row", "Where", f"reltol {chosen}", f"reltol {tight}", "Limit", "Moved, % of limit")
 table = [".. list-table::", "   :header-rows: 1", ""]
 for entry in (header, *lines):
