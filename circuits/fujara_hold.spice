@@ -20,7 +20,8 @@ Xsampler vdd vss bot top vout p1e p1eb fh_sampler
 * amplifier and bias
 Xcore vdd vss iref slow vref top aout fh_core
 
-* wire loads
+* wire loads of the routes between blocks
+* The drawn fh_core brings its own wiring through its extraction, so none of these lies inside it.
 Cw_vin vin vss 15f $ pad side route to the input switch
 Cw_vref vref vss 10f $ pin route to the amplifier's inp
 Cw_iref iref vss 10f $ pin route to the bias diode
