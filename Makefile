@@ -3,7 +3,7 @@ CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings
+.PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings schematic
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -41,6 +41,17 @@ sim: check-generated
 # Every bench at tt in fast mode, at the chosen tolerance and ten times tighter
 tolerance: check-generated
 	$(PYTHON) records/tolerance.py
+
+# Benches of the extracted-core rows on fh_core's schematic, every corner, for the side-by-side results
+# A missed row makes signoff sim exit non-zero, so each bench goes on, and its table is read from its run folder.
+SCHEMATIC_BENCHES := settle loop_hold loop_sample sfdr
+schematic: check-generated
+	mkdir -p build/schematic
+	for bench in $(SCHEMATIC_BENCHES); do \
+	  echo "schematic: $$bench"; \
+	  signoff sim $(CONFIG) $$bench --schematic > build/schematic/$$bench.log 2>&1 || true; \
+	  cp build/signoff/fujara_hold.sim.$$bench/spec/values.csv build/schematic/$$bench.csv; \
+	done
 
 # Short benches at every crossing of the ranges, outside CI
 # A missed row makes signoff sim exit non-zero, so each bench goes on and the table marks the miss.

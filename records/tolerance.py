@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "fujara_hold.toml"
 TIGHT = ROOT / "build" / "tolerance" / "fujara_hold_tight.toml"
 RECORD = ROOT / "doc" / "tolerance.rst"
+REUSE = "--reuse" in sys.argv[1:]
 
 
 def reltol(text):
@@ -28,9 +29,10 @@ def rows(config_text):
 
 
 def simulate(config, bench):
-    print(f"tolerance.py: {bench} at tt, fast mode, {config.relative_to(ROOT)}", flush=True)
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--at", "slow=0"]
-    subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if not REUSE:
+        print(f"tolerance.py: {bench} at tt, fast mode, {config.relative_to(ROOT)}", flush=True)
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", "tt", "--at", "slow=0"]
+        subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     table = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / "values.csv"
     if not table.exists():
         sys.exit(f"tolerance.py: {bench} left no values.csv under {config.stem}")
@@ -42,9 +44,18 @@ def simulate(config, bench):
 
 
 # Note the revision that the runs simulate
-revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff", "layout"],
-                       cwd=ROOT, capture_output=True, text=True).stdout.strip()
+NOTE = ROOT / "build" / "tolerance" / "revision.txt"
+if REUSE:
+    if not NOTE.exists():
+        sys.exit("tolerance.py: no earlier run to reuse, run make tolerance")
+    revision, status = NOTE.read_text().strip().split(" ", 1)
+else:
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff", "layout"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    status = "with uncommitted changes" if dirty else "clean"
+    NOTE.parent.mkdir(parents=True, exist_ok=True)
+    NOTE.write_text(f"{revision} {status}\n")
 
 # Write the tight copy of the configuration
 text = CONFIG.read_text()
@@ -61,6 +72,11 @@ for bench in (entry["name"] for entry in benches):
     normal, strict = simulate(CONFIG, bench), simulate(TIGHT, bench)
     for key in sorted(normal):
         row, where = key
+
+        # Skip rows of the other mode, which signoff also prints for this run
+        modes = specs[row].get("at", {}).get("slow", 0)
+        if 0 not in (modes if isinstance(modes, list) else [modes]):
+            continue
         if key not in strict:
             sys.exit(f"tolerance.py: {row} at {where} is missing from the tight run")
         spec = specs[row]
@@ -76,10 +92,10 @@ table = [".. list-table::", "   :header-rows: 1", ""]
 for entry in (header, *lines):
     table.append("   * - " + entry[0])
     table += [f"     - {cell}" for cell in entry[1:]]
-status = "with uncommitted changes" if dirty else "clean"
 RECORD.write_text("\n".join([
     "Simulator tolerance", "===================", "",
-    f"Every bench ran at tt in fast mode at the configuration's reltol of {chosen} and at {tight}, on the schematic,",
+    f"Every bench ran at tt in fast mode at the configuration's reltol of {chosen} and at {tight}, with the extracted",
+    "fh_core and the schematics of the other blocks,",
     f"by ``make tolerance`` at revision {revision} ({status}). The largest move is {worst:.2f} % of a row's limit,",
     "against the 1 % that a converged figure may move.", "", *table, ""]))
 print(f"tolerance.py: largest move {worst:.2f} % of a limit, recorded in {RECORD.relative_to(ROOT)}")
