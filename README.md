@@ -171,8 +171,8 @@ behavioural sample-and-hold (tests/cases/toy_hold.spice) with known settling, ca
 
 ## Usage
 
-You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the project's sign-off command.
+You need the tools of this machine: ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3
+with NumPy and pytest, and `signoff`, the project's sign-off command.
 
 | Command | What it does |
 |---|---|
@@ -182,11 +182,14 @@ You need the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT
 | `make extract` | Extracts `fh_core` and merges its parallel fingers into build/extracted/fh_core_merged.spice (layout/merge_fingers.py), the netlist that every bench simulates |
 | `make tolerance` | Runs every bench at tt in fast mode at reltol 1e-4 and 1e-5 and records the moves in doc/tolerance.rst |
 | `make crossings` | Runs the short benches at the 22 crossings of the ranges, outside CI, and records doc/crossings.rst |
+| `make schematic` | Runs the benches of the extracted-core rows with `fh_core` as its schematic, every corner, into build/schematic/ |
 | `make benches` | Types out the settle and overrange benches' schedules and the stress and junction probes (benches/gen_settle.py) after a change to the switches |
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 
 `signoff` judges every bench of signoff/fujara_hold.toml against the specification's limits at the typical, slow-cold
-and fast-hot corners, with a fixed-seed mismatch run for the offset. Only a last line of SIGNOFF PASS means signed off.
+and fast-hot corners, with a fixed-seed mismatch run for the offset, checks the drawn `fh_core` in signoff/fh_core.toml,
+and runs the crossing rows of signoff/crossings.toml. Each configuration also plants its faults in a copy of the
+project and checks that a row or check catches each one. Only a last line of SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which `make test` prints at the
 end.
 
