@@ -1,0 +1,34 @@
+Attempts on the sampler_stress row
+==================================
+
+The row holds the feedback switch and its dummy to the supply. It is missed because the top plate floats when p2 flips
+the bottom plate from a 1.3 V sample onto ``vout``, still at ``vref``, so the top plate dips below ``vss`` while the
+dummy's gate is at ``vdd`` (doc/failures/sampler-top-plate-dip.rst). Each attempt below was run with the settle bench
+in fast mode at tt, ss_cold and ff_hot, on the extracted ``fh_core`` and the schematics of the other blocks
+(``signoff sim signoff/fujara_hold.toml settle --at slow=0``), on a copy of revision 3e7a498 with the attempt's patch
+beside this file applied.
+
+=========================  ===========================  ======================  ====================
+Attempt                    sampler_stress_pct, %        settle_ns               error_mv
+=========================  ===========================  ======================  ====================
+Revision 3e7a498           103.2, 106.0, 101.6          34.7, 34.6, 36.5        0.89, 0.30, 1.04
+1, slower boost gate       103.3, 102.3, 101.7          35.7, 37.8, 37.0        0.89, 0.30, 1.03
+2, ``vref`` at 0.6 V       101.2, 101.8, 101.1          33.8, 34.4, 35.2        0.73, 0.19, 0.94
+3, ``vref`` at 0.65 V      101.1, 101.1, 101.1          32.9, 34.8, 34.0        0.58, 0.21, 0.81
+=========================  ===========================  ======================  ====================
+
+Each cell gives tt, ss_cold and ff_hot in that order.
+
+Attempt 1 lengthens XMboost in both bootstrapped switches from 0.15 to 0.6 um, so the flip switch closes more slowly
+and the amplifier has time to follow. Only ss_cold improves, and the settle time grows by up to 3.2 ns of the 3.5 ns
+left. Not adopted.
+
+Attempts 2 and 3 raise ``vref``, which the top plate rests on, so the same dip stays above ``vss``. At 0.65 V the
+dip no longer sets the figure. What is left, 101.1 % at every corner, comes from the clock lines' overshoot, the same
+cause as the stress row. The higher input level also helps elsewhere. The settle time falls by up to 2.5 ns, the gain
+at fs, 1.62 V and 85 C with ``vout`` at 1.3 V rises from 64.5 to 68.9 dB, which meets the gain row at that crossing,
+and the sample-phase margin at ss_cold falls only from 65.7 to 64.5 deg. The cost is the tail source at ss_cold, which the plan
+keeps at 0.2 V or more (review finding R7). Its drain-source voltage falls from 0.17 V to 0.09 V, below its 0.14 V
+saturation voltage, and the tail current from 57 to 46 uA. ``vref`` is a port level of the architecture, so neither
+attempt is adopted before the plan is reviewed again. Raising ``vref`` to 0.65 V together with a tail source at lower
+current density is the repair this record proposes.
