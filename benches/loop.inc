@@ -28,7 +28,7 @@ Vadcp adcp 0 {(1-phase)*vdd}
 * Bench-only ties of 1 GOhm hold the levels that the clocked circuit keeps on nodes with no DC path.
 * Junction leakage at 85 C takes up to half the level of a boosted node from its 1 GOhm tie, which the clocked
 * circuit never sees in a 50 ns phase. For the operating point of the AC run a servo tie therefore holds each
-* boosted node exactly at DC, and acts as 1e6 H there, above 6 GOhm from 1 MHz up. It is off in the transient.
+* boosted node exactly at DC, and acts as 1e6 H there, above 6 TOhm from 1 MHz up. It is off in the transient.
 .subckt servo_tie node level
 Esense error 0 level node 1
 Lhold error held 1e9

@@ -8,7 +8,7 @@ XM1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.
 XM2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM1
 
 * mirror load
-XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ long for first-stage gain, mirror pole gm3/(2 Cgs3) still above 10 GBW (Design procedure for a two-stage operational amplifier, Calculation of initial values)
+XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ long for first-stage gain; mirror pole gm3/(2 Cgs3) near 500 MHz at tt, about 10 GBW (Design procedure for a two-stage operational amplifier, Calculation of initial values), 430 MHz with all 157 fF on the node
 XM4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ matched to XM3
 
 * tail and output load
@@ -16,7 +16,7 @@ XM5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60 nf=6 ad=8.7 as=11.6 pd=61.
 XM6 out vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=350 nf=35 ad=52.2 as=52.2 pd=370.44 ps=370.44 $ 35 units, I7 = 350 uA, (W/L)6 = (W/L)5 I7/I5 (Design procedure for a two-stage operational amplifier, Calculation of initial values)
 
 * second stage
-XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=250 nf=50 ad=36.25 as=37.7 pd=265.8 ps=276.4 $ gm7 of 5 mS, above 10 gm1 (Design procedure for a two-stage operational amplifier, Calculation of initial values); the low density holds stage1 low, for XM2's drain at fs and 85 C
+XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=250 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.08 $ gm7 of 6.3 mS at tt and 5 mS at 85 C, above 10 gm1 (Design procedure for a two-stage operational amplifier, Calculation of initial values); the low density holds stage1 low, for XM2's drain at fs and 85 C
 
 * Miller capacitor
 * The MIM top plate is the first terminal. The bottom plate goes on out, so its substrate capacitance loads the driven node and not stage1.

@@ -119,7 +119,7 @@ or run that covers each finding.
      - high
      - p1e now closes while p2 is still closed, then p2 opens, then p1 closes. The overrange bench holds ``vin`` at
        0 V and at ``vdd`` for one sample each. The first in-range sample after each is within 1 mV, but the switches
-       still read 101 to 106 % and the top-plate devices 120 to 127 % there, which stand in signoff/pending.
+       still read 101 to 106 % and the top-plate devices 119 to 125 % there, which stand in signoff/pending.
      - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
        overrange_recovery, overrange_stress, overrange_sampler_stress)
    * - R15

@@ -53,8 +53,9 @@ ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
 `vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. Drawing the core
-costs about 5 ns of settling in fast mode and 11 to 12 ns in slow mode, from the wiring that Magic extracts around Cc,
-`stage1` and the output.
+costs about 5 ns of settling in fast mode and 11 to 12 ns in slow mode. The extraction adds about 0.45 pF of wiring,
+whose largest parts are 45 fF from `out` to `stage1` beside Cc and 33 to 63 fF from `out`, `stage1` and `tail` to the
+rails. Which of them costs the settling was not run apart.
 
 The stress row is missed. Seven devices of the bootstrapped switch have a gate on a clock line and another terminal on
 the opposite rail, so they sit at exactly 100 % of the supply, and the few millivolts by which the clock lines overshoot
