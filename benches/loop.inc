@@ -37,7 +37,7 @@ Rsense sense 0 1
 Fpush 0 node Vcurrent 0
 .ends servo_tie
 * In the hold the top plate follows a servo that puts vout at its level.
-Bservo servo 0 V={0.55+10*(v(vout)-v(target))*phase}
+Bservo servo 0 V={vref_level+10*(v(vout)-v(target))*phase}
 Vtarget target 0 0.9
 Rtie_top servo xdut.top 1g
 Vtie_input_gate tie_input_gate 0 0

@@ -2,7 +2,7 @@
 .subckt fh_amp vdd vss inp inn out vbp
 
 * input pair
-* The pair is pfet_01v8_lvt because pfet_01v8 needs its source above 1.62 V with the gates at 0.55 V at ss and -40 C.
+* The pair is pfet_01v8_lvt because pfet_01v8 needs its source above 1.62 V with the gates at 0.6 V at ss and -40 C.
 * Its n-well is tied to the common source. The extracted layout carries that well's junction capacitance to the substrate.
 XM1 mirror inn tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gm1 of 220 uS at 30 uA for GBW = gm1/Cc near 48 MHz (Design procedure for a two-stage operational amplifier, Calculation of initial values); L of 2 raises the tail, which keeps XM2's drain-source voltage up at fs and 85 C
 XM2 stage1 inp tail tail sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matched to XM1

@@ -5,6 +5,6 @@
 XCs top bot sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF at 2 fF/um2 with the kit's 0.15 um edge term
 
 * feedback switch and its dummy
-XMfb top p1e out vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 150 Ohm at ss_cold with both ends at 0.55 V
-XMdum top p1eb top vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ half the switch takes back the top plate's half of its channel charge
+XMfb top p1e out vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 140 Ohm at ss_cold with both ends at 0.6 V
+XMdum top p1eb top vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half the switch takes back the top plate's half of its channel charge
 .ends fh_sampler
