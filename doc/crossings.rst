@@ -5,7 +5,7 @@ Each crossing is a process corner at a supply end and a temperature end, named p
 temperature (lowv is 1.62 V, highv 1.98 V, cold -40 C, hot 85 C), and tt with the passives at their high
 end at -40 C and their low end at 85 C at 1.8 V. Each cell is the worst figure over the row's modes and
 output levels. The benches simulate the extracted fh_core and the schematics of the other blocks, from
-``make crossings`` at revision c43baa5. A figure in bold misses its row.
+``make crossings`` at revision d1a662c. A figure in bold misses its row.
 
 .. list-table::
    :header-rows: 1
@@ -21,224 +21,224 @@ output levels. The benches simulate the extracted fh_core and the schematics of 
      - clock_gap_max (max 2)
      - gain_headroom (min 72)
    * - tt_lowv_cold
-     - 66.83
-     - 74.97
-     - 64.4
+     - 67.21
+     - 75.1
+     - 64.65
      - 1.458
-     - 0.6294
-     - 1.347
-     - 0.642
-     - 0.9588
+     - 0.6199
+     - 1.356
+     - 0.6419
+     - 0.9586
      - 
    * - tt_lowv_hot
-     - 66.88
-     - 70.81
-     - 65.04
+     - 67.06
+     - 71.36
+     - 65.24
      - 1.496
-     - 0.6145
-     - 1.411
-     - 0.6699
-     - 0.9908
+     - 0.6019
+     - 1.419
+     - 0.67
+     - 0.9909
      - 
    * - tt_highv_cold
-     - 66.86
-     - 76.26
-     - 65.1
-     - 0.9254
-     - 0.3961
-     - 0.8189
-     - 0.3881
-     - 0.5948
+     - 67.06
+     - 76.39
+     - 65.25
+     - 0.9255
+     - 0.3868
+     - 0.825
+     - 0.3883
+     - 0.5945
      - 
    * - tt_highv_hot
-     - 67.12
-     - 73.2
-     - 65.74
+     - 67.28
+     - 73.8
+     - 65.88
      - 1.071
-     - 0.4342
-     - 0.9883
-     - 0.468
-     - 0.7021
+     - 0.4225
+     - 0.994
+     - 0.4676
+     - 0.7022
      - 
    * - ss_lowv_cold
-     - 66.65
-     - 75.44
-     - 63.86
+     - 66.88
+     - 75.55
+     - 64.41
      - 1.704
-     - 0.7512
-     - 1.556
-     - 0.7391
+     - 0.7413
+     - 1.566
+     - 0.7389
      - 1.123
      - 
    * - ss_lowv_hot
-     - 66.39
-     - 71.78
-     - 64.25
+     - 66.58
+     - 72.11
+     - 64.52
      - 1.744
-     - 0.7336
-     - 1.702
+     - 0.7201
+     - 1.71
      - 0.7682
      - 1.159
-     - **71.78**
+     - 72.11
    * - ss_highv_cold
-     - 66.33
-     - 76.8
-     - 64.59
-     - 1.062
-     - 0.4636
-     - 0.9342
-     - 0.4385
-     - 0.6826
+     - 66.52
+     - 76.88
+     - 64.76
+     - 1.061
+     - 0.4535
+     - 0.9407
+     - 0.4382
+     - 0.6823
      - 
    * - ss_highv_hot
-     - 66.62
-     - 74.34
-     - 65.14
+     - 66.81
+     - 74.69
+     - 65.33
      - 1.234
-     - 0.511
-     - 1.183
-     - 0.5315
-     - 0.8118
+     - 0.4979
+     - 1.19
+     - 0.5317
+     - 0.8115
      - 
    * - ff_lowv_cold
-     - 67.41
-     - 74.31
-     - 65.29
+     - 67.63
+     - 74.52
+     - 65.44
      - 1.264
-     - 0.5389
-     - 1.177
-     - 0.5607
-     - 0.8261
+     - 0.5299
+     - 1.184
+     - 0.5608
+     - 0.826
      - 
    * - ff_lowv_hot
-     - 67.45
-     - 69.18
-     - 65.84
-     - 1.297
-     - 0.5244
-     - 1.211
-     - 0.5889
-     - 0.8573
-     - **69.18**
+     - 67.57
+     - 70.2
+     - 65.97
+     - 1.298
+     - 0.5135
+     - 1.218
+     - 0.5887
+     - 0.8572
+     - **70.2**
    * - ff_highv_cold
-     - 67.51
-     - 75.52
-     - 65.77
-     - 0.8205
-     - 0.3471
-     - 0.7304
-     - 0.3484
-     - 0.5246
+     - 67.69
+     - 75.74
+     - 65.86
+     - 0.8199
+     - 0.3377
+     - 0.7356
+     - 0.3483
+     - 0.5247
      - 
    * - ff_highv_hot
-     - 67.68
-     - 71.36
-     - 66.42
-     - 0.9414
-     - 0.3772
-     - 0.8603
-     - 0.4165
-     - 0.6153
+     - 67.81
+     - 72.46
+     - 66.48
+     - 0.9412
+     - 0.3652
+     - 0.8658
+     - 0.417
+     - 0.6158
      - 
    * - sf_lowv_cold
-     - 66.83
-     - 75.61
-     - 65.27
-     - 1.563
-     - 0.6838
-     - 1.48
+     - 67.11
+     - 75.71
+     - 66.34
+     - 1.564
+     - 0.676
+     - 1.488
      - 0.6986
-     - 1.03
+     - 1.032
      - 
    * - sf_lowv_hot
-     - 66.54
-     - 72.27
-     - 65.05
+     - 66.72
+     - 72.43
+     - 65.36
      - 1.523
-     - 0.6277
-     - 1.452
-     - 0.701
+     - 0.6163
+     - 1.46
+     - 0.7006
      - 1.021
      - 
    * - sf_highv_cold
-     - 66.45
-     - 76.86
-     - 65.07
-     - 0.9501
-     - 0.4102
-     - 0.85
-     - 0.4069
-     - 0.6155
+     - 66.65
+     - 76.91
+     - 65.22
+     - 0.9503
+     - 0.4018
+     - 0.8563
+     - 0.407
+     - 0.6153
      - 
    * - sf_highv_hot
-     - 66.72
-     - 74.73
-     - 65.54
-     - 1.074
-     - 0.4365
-     - 0.994
-     - 0.4824
+     - 66.9
+     - 74.89
+     - 65.7
+     - 1.075
+     - 0.4256
+     - 1.001
+     - 0.4822
      - 0.7138
      - 
    * - fs_lowv_cold
-     - 67.45
-     - 73.33
-     - 64.42
+     - 67.62
+     - 73.84
+     - 64.44
      - 1.403
-     - 0.6077
-     - 1.273
+     - 0.5975
+     - 1.28
      - 0.5959
      - 0.9099
      - 
    * - fs_lowv_hot
-     - 67.76
-     - **64.54**
-     - 65.86
+     - 67.72
+     - 67.19
+     - 65.69
      - 1.498
-     - 0.6192
-     - 1.401
-     - 0.6457
-     - 0.9755
-     - **64.54**
+     - 0.607
+     - 1.408
+     - 0.6459
+     - 0.9758
+     - **67.19**
    * - fs_highv_cold
-     - 67.65
-     - 74.55
-     - 65.5
-     - 0.9166
-     - 0.3909
-     - 0.8024
-     - 0.3737
-     - 0.5809
+     - 67.8
+     - 75.11
+     - 65.62
+     - 0.9164
+     - 0.3819
+     - 0.8082
+     - 0.3732
+     - 0.5807
      - 
    * - fs_highv_hot
-     - 68.02
-     - 66.57
-     - 66.77
+     - 67.98
+     - 69.37
+     - 66.54
      - 1.079
-     - 0.4395
-     - 0.9947
-     - 0.456
-     - 0.6955
+     - 0.4278
+     - 1
+     - 0.4559
+     - 0.6956
      - 
    * - tt_passives_high_cold
-     - 68.36
-     - 76.17
-     - 66.81
+     - 68.53
+     - 76.31
+     - 67
      - 1.123
-     - 0.4835
-     - 1.014
-     - 0.4799
+     - 0.4742
+     - 1.021
+     - 0.4798
      - 0.727
      - 
    * - tt_passives_low_hot
-     - 65.51
-     - 73.12
-     - 63.44
+     - 65.7
+     - 73.71
+     - 63.59
      - 1.238
-     - 0.5038
-     - 1.153
-     - 0.5477
-     - 0.8164
+     - 0.4923
+     - 1.159
+     - 0.5476
+     - 0.8166
      - 
 
-Missed: gain_headroom at ss_lowv_hot, gain_headroom at ff_lowv_hot, gain at fs_lowv_hot, gain_headroom at fs_lowv_hot.
+Missed: gain_headroom at ff_lowv_hot, gain_headroom at fs_lowv_hot.

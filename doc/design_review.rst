@@ -31,7 +31,7 @@ or run that covers each finding.
        with the first sizing, and a larger switch injected 4 to 6 mV at ff_hot.
      - high
      - gm7 of at least 3.5 mS, a feedback switch of at most 150 Ohm at ss_cold with a half-size dummy, and ``vref``
-       at 0.55 V for more switch overdrive.
+       at 0.55 V for more switch overdrive. With ``vref`` at 0.6 V (see R7) the switch is 24 um wide for 140 Ohm.
      - loop_sample bench (row pm_sample), settle bench at ff_hot (row function)
    * - R3
      - A transmission-gate flip switch has a notch near 0.8 V at ss_cold, and kOhms in series with the feedback
@@ -65,8 +65,14 @@ or run that covers each finding.
    * - R7
      - At ss_cold and 1.62 V the tail source had 0.14 V of headroom with ``vref`` at 0.6 V.
      - high
-     - ``vref`` is 0.55 V, the pair's n-well is tied to its source, and the tail keeps at least 0.2 V.
-     - gain bench (row gain) and settle bench (row settle_fast) at ss_cold
+     - ``vref`` was set to 0.55 V, the pair's n-well is tied to its source, and the tail was to keep at least 0.2 V.
+       The longer pair of R13 left the tail 0.167 V, and the gain at fs, 1.62 V and 85 C needs the headroom at the
+       other end, so revision d1a662c raises ``vref`` to 0.6 V, the specification's input level. The tail then keeps
+       0.124 V against 0.141 V of saturation voltage at ss, 1.62 V and -40 C and carries 53 uA instead of 57 uA,
+       and every row at ss_cold is met. This changes a port level of the plan and awaits its next review
+       (doc/attempts/gain_headroom.rst, attempt 4).
+     - gain bench (row gain) and settle bench (row settle_fast) at ss_cold, overrange bench (row
+       overrange_recovery) at ss_cold
    * - R8
      - With ``vdd`` ramped while ``vin`` and ``clk`` were present, about ten holds after power-up were wrong by up to
        1 V, and the input switch saw more than the supply.
@@ -110,16 +116,18 @@ or run that covers each finding.
      - The loop bench was wrong: its 1 GOhm ties lost the boosted gates to junction leakage at 85 C, so the flip
        switch was off in the operating point. A servo tie now holds those nodes at DC (failure note
        bench-loop-tie-leakage). The gain loss is mostly the first stage, whose XM2 runs out of drain voltage at fs;
-       the pair, the mirror load and the second stage were resized (doc/attempts/gain_headroom.rst). fs at 1.62 V,
-       85 C and 1.3 V still reads 64.5 dB and stands in signoff/pending.
+       the pair, the mirror load and the second stage were resized, and ``vref`` was raised to 0.6 V (see R7,
+       doc/attempts/gain_headroom.rst). fs at 1.62 V, 85 C and 1.3 V reads 67.2 dB, and the gain row is met at
+       every crossing.
      - signoff/crossings.toml (rows gain and pm_hold at the low supply and 85 C), ``make crossings``
    * - R14
      - p1e closed before p1 at the start of the sample phase, so the bottom plate floated while the top plate was
        pulled up, and after a sample at ``vdd`` the flip switch read 126 %.
      - high
      - p1e now closes while p2 is still closed, then p2 opens, then p1 closes. The overrange bench holds ``vin`` at
-       0 V and at ``vdd`` for one sample each. The first in-range sample after each is within 1 mV, but the switches
-       still read 101 to 106 % and the top-plate devices 119 to 125 % there, which stand in signoff/pending.
+       0 V and at ``vdd`` for one sample each. The first in-range sample after each is within 1.2 mV, but the switches
+       still read 104 to 108 % and the top-plate devices 114 to 121 % there in fast mode. Four attempts are
+       recorded (doc/attempts/overrange.rst), and both rows stand in signoff/pending.
      - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
        overrange_recovery, overrange_stress, overrange_sampler_stress)
    * - R15
@@ -146,7 +154,7 @@ or run that covers each finding.
      - XM6 runs at the density of XM5, and the ss, 1.62 V, 85 C case was in no budget line or crossing.
      - medium
      - The budget line is the gain itself, at least 72 dB at 1.3 V, 1.62 V and 85 C on ss, ff and fs. In fast mode it
-       reads 71.8 dB at ss, 69.2 dB at ff and 64.5 dB at fs after three recorded attempts, so the row stands in
+       reads 72.1 dB at ss, 70.2 dB at ff and 67.2 dB at fs after four recorded attempts, so the row stands in
        signoff/pending with its figures.
      - signoff/crossings.toml (row gain_headroom), doc/attempts/gain_headroom.rst
    * - R19
@@ -154,7 +162,9 @@ or run that covers each finding.
      - high
      - The clock order of R14, and ``sampler_stress_pct`` from the settle and overrange benches. The runs show a
        second dip that the order cannot cure: when p2 flips the bottom plate onto ``vout``, still at ``vref``, the
-       floating top plate falls to -67 mV at tt and the dummy reads 103 to 106 %. The rows stand in signoff/pending.
+       floating top plate falls to -67 mV at tt and the dummy reads 103 to 106 %. With ``vref`` at 0.6 V (see R7)
+       it reads 101.6 to 101.7 % in fast mode and 102.9 % in slow mode at ss_cold. The rows stand in
+       signoff/pending (doc/attempts/sampler_stress.rst).
      - settle bench (row sampler_stress), overrange bench (row overrange_sampler_stress)
    * - R21
      - The p1e lead was 0.32 ns at ff_hot, and ff at -40 C and 1.98 V, never run, gave 0.26 to 0.29 ns.

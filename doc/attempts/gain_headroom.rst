@@ -19,7 +19,8 @@ out at one end as XM2 does at the other. Sizing moves the split only by tens of 
 
 The table gives the gain in dB in fast mode at 1.62 V and 85 C, and the cost as settle_ns and pm_hold at tt. The
 figures of attempts 1 and 2 come from the deck with the operating point printed, which reads up to 0.7 dB below the
-bench for the same circuit.
+bench for the same circuit. Attempts 1 to 3 ran on the schematic of ``fh_core``, attempt 4 on its extracted layout
+(the cost column of attempt 4 is the whole circuit with the extracted core).
 
 ==============================  ==========  ==========  ==========  ===================
 Sizing                          fs, 1.3 V   fs, 0.5 V   ff, 1.3 V   Cost at tt
@@ -30,6 +31,8 @@ Attempt 2, XM7 250/0.6          63.6        63.6        68.9        32.8 ns, 67.
 Attempt 2, XM7 300/0.8          64.7        65.7        69.7        33.9 ns, 64.0 deg
 Attempt 3, adopted              64.5        66.4        69.2        29.8 ns, 67.4 deg
 Attempt 3, L = 3, Cc 0.58 pF    66.2        68.1                    28.7 ns, 61.6 deg
+Attempt 4, ``vref`` 0.6 V       67.2        69.2        70.2        34.0 ns, 67.6 deg
+Attempt 4, ``vref`` 0.65 V      68.9        71.0        70.9        32.9 ns, 67.5 deg
 ==============================  ==========  ==========  ==========  ===================
 
 Attempt 1, half the PMOS unit density
@@ -56,10 +59,25 @@ at 1.3 V and 66.4 dB at 0.5 V, with 67.4 deg and 29.8 ns at tt. With L = 3 um an
 the bandwidth, fs reaches 66.2 dB at 1.3 V, but the margin at tt is 58.4 to 61.6 deg. A mirror at L = 2 um adds
 0.5 dB and costs the margin 53 to 57 deg at ff_hot.
 
+Attempt 4, a higher input level
+-------------------------------
+
+The sum of the tail's and XM2's drain-source voltages is fixed, so the only free choice is where ``vref`` splits it.
+With the extracted core, ``signoff sim build/crossings/crossings_all.toml gain`` ran at fs, ff and ss at 1.62 V and
+85 C and at ss, 1.62 V, -40 C on copies of revision edd7726 with ``vref`` at 0.55, 0.6 and 0.65 V. At 0.6 V the gain
+at fs and 1.3 V rises from 64.5 to 67.2 dB, and the tail at ss, 1.62 V and -40 C keeps 0.124 V against a saturation
+voltage of 0.141 V, so it carries 53 uA instead of 57 uA. At 0.55 V it had 0.167 V, already under the plan's 0.2 V
+line. At 0.65 V the gain reaches 68.9 dB, but the tail falls to 0.089 V and 46 uA, and after the overrange bench's
+sample at ``vdd`` the amplifier no longer recovers within the sample phase at ss_cold (recovery 15 to 21 mV against
+8 mV), and the SFDR at ss_cold falls from 79 to 72 dB. ``vref`` at 0.6 V, the specification's input level, is
+adopted (revision d1a662c). The feedback switch is widened with it to keep 140 Ohm at ss_cold.
+
 Result
 ------
 
-The adopted sizing meets 66 dB at every crossing except fs at 1.62 V and 85 C with ``vout`` at 1.3 V, where it reads
-64.5 dB. The 72 dB budget is missed in fast mode at all three: 71.8 dB at ss, 69.2 dB at ff and 64.5 dB at fs. Meeting both needs a first stage whose drain voltage does not track the
-NMOS threshold, such as a cascoded or folded first stage, which changes the architecture and is left to the next
-issue that builds the amplifier. Both rows stand in signoff/pending with these figures.
+With ``vref`` at 0.6 V the gain row (66 dB) is met at every crossing, 67.2 dB at its lowest, at fs, 1.62 V and 85 C
+with ``vout`` at 1.3 V. The 72 dB budget of gain_headroom is met at ss (72.1 dB) and missed at ff (70.2 dB) and fs
+(67.2 dB). Raising ``vref`` further costs the tail at ss_cold more than it gives at fs, and the rest of the loss is in
+the output stage at 1.3 V, where XM6 has 0.32 V. Meeting the budget at every corner needs a first stage whose drain
+does not track the NMOS threshold, such as a cascoded or folded first stage, which changes the architecture. The row
+stands in signoff/pending with these figures.

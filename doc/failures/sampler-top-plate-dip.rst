@@ -13,6 +13,8 @@ when p2 closes, by design, so it must move with the bottom plate. The bottom pla
 node, which holds about 1 pF of amplifier drains, Cc and switch junctions against the 0.2 pF of Cs in series with
 the top plate's parasitics, so it falls by nearly all of ``vin - vref`` and the top plate by about 0.8 of that. The
 top plate stays at or above ``vss`` only while that is below ``vref``, which holds for inputs up to about 1.2 V. A flip
-switch slow enough for the amplifier to follow would take several nanoseconds from a settle time that now has 3.5 ns
-of margin, and ``vref`` is fixed by the tail headroom at ss_cold. The cure belongs to the sampling network and is not
-made yet, so the rows sampler_stress and overrange_sampler_stress stand in signoff/pending with their figures.
+switch slow enough for the amplifier to follow would take several nanoseconds from a settle time with 4 to 6 ns of
+margin. Revision d1a662c raises ``vref`` to 0.6 V, as far as the tail at ss_cold allows, and the settle bench then reads
+101.6 to 101.7 % in fast mode and 102.9 % in slow mode at ss_cold. The rest of the cure belongs to the sampling network,
+so the rows sampler_stress and overrange_sampler_stress stand in signoff/pending with their figures
+(doc/attempts/sampler_stress.rst, doc/attempts/overrange.rst).
