@@ -129,7 +129,7 @@ track the NMOS threshold.
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, 0 V | `vss` is also the substrate |
 | `vin` | input | 0.5 to 1.3 V, applied after `vdd` | monitor voltage, from a 1 kOhm source |
 | `vout` | output | 0.5 to 1.3 V | held sample, for a 1 pF switched load |
-| `vref` | input | 0.55 V | amplifier reference, from 1 kOhm |
+| `vref` | input | 0.6 V | amplifier reference, from 1 kOhm |
 | `iref` | input | 10 uA into the pin | bias reference, into a diode-connected NMOS |
 | `clk` | input | CMOS, 50 % duty | high: hold, low: sample; 10 MHz fast, 2.5 MHz slow |
 | `slow` | input | CMOS, static | low: 10 MS/s; high: 2.5 MS/s at a quarter of the bias current |
