@@ -13,6 +13,14 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
+
+def vref_level():
+    """The bench's vref, where the toy's output rests in the sample phase."""
+    found = re.search(r"(?m)^\.param vref_level=([0-9.]+)$", (ROOT / "benches" / "supplies.inc").read_text())
+    if not found:
+        pytest.fail("benches/supplies.inc sets no vref_level")
+    return float(found[1])
+
 # Two stress devices of 125 % and 110 %, in either order
 STRESS = {"125": "XMhigh peak vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
           "110": "XMlow middle vss vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"}
@@ -83,8 +91,9 @@ def settling(tau, step, final):
 def test_worse_step_is_the_slower_fall(tmp_path):
     found = figures(tmp_path, {"up_tau": "3n", "down_tau": "6n"})
     assert found["settle_up_ns"] == pytest.approx(settling(3e-9, 0.75, 1.3), abs=0.3)
-    assert found["settle_down_ns"] == pytest.approx(settling(6e-9, 0.05, 0.5), abs=0.3)
-    assert found["settle_ns"] == pytest.approx(settling(6e-9, 0.05, 0.5), abs=0.3)
+    # The step down starts from vref, where the sample phase leaves the output
+    assert found["settle_down_ns"] == pytest.approx(settling(6e-9, vref_level() - 0.5, 0.5), abs=0.3)
+    assert found["settle_ns"] == pytest.approx(settling(6e-9, vref_level() - 0.5, 0.5), abs=0.3)
     assert found["error_mv"] < 0.1
     assert found["idd_ma"] == pytest.approx(1.8 / 4.5e3 * 1e3 + 0.01, abs=0.002)
     assert found["stress_pct"] == pytest.approx(125, abs=0.5)
@@ -99,13 +108,14 @@ def test_worse_step_is_the_slower_rise(tmp_path):
 
 
 def test_step_down_is_held_to_a_tenth_of_a_percent(tmp_path):
-    # Settles into 0.8 mV in 38 ns but into 0.5 mV, 0.1 % of 0.5 V, only in 43 ns
-    found = figures(tmp_path, {"up_tau": "3n", "down_tau": "9.2n"})
+    # Settle into 0.8 mV in about 38.5 ns, but into 0.5 mV, 0.1 % of 0.5 V, only after 40 ns
+    tau = 38.5e-9 / math.log((vref_level() - 0.5) / 0.8e-3)
+    found = figures(tmp_path, {"up_tau": "3n", "down_tau": f"{tau:.4e}"})
 
-    # The sample phase before the step leaves 3 mV of the 1.3 V hold on the toy's output
-    step = 0.05 + 0.75 * math.exp(-50e-9 / 9.2e-9)
-    assert settling(9.2e-9, step, 1.3) < 40
-    assert found["settle_down_ns"] == pytest.approx(settling(9.2e-9, step, 0.5), abs=0.3)
+    # The sample phase before the step leaves a little of the 1.3 V hold on the toy's output
+    step = vref_level() - 0.5 + 0.75 * math.exp(-50e-9 / tau)
+    assert settling(tau, step, 1.3) < 40
+    assert found["settle_down_ns"] == pytest.approx(settling(tau, step, 0.5), abs=0.3)
     assert found["settle_ns"] > 40
 
 
