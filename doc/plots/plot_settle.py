@@ -42,6 +42,7 @@ def main():
     parser = argparse.ArgumentParser(description="Plot vout and the ADC sample of a settle run.")
     parser.add_argument("--run", type=pathlib.Path, default=RUN, help="run folder of signoff sim settle")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc/plots/settle_tt_fast.png")
+    parser.add_argument("--view", default="extracted core", help="what the run simulated, for the title")
     arguments = parser.parse_args()
     if not (arguments.run / "run.sp").exists():
         print(f"plot_settle.py: no settle run in {arguments.run}; run make sim first", file=sys.stderr)
@@ -56,7 +57,7 @@ def main():
     axis.plot(time * 1e6, 0.2 + 0.1 * clk / clk.max(), label="clk (scaled)", linewidth=0.6, color="grey")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Settle bench, tt, fast mode, schematic")
+    axis.set_title(f"Settle bench, tt, fast mode, {arguments.view}")
     axis.legend(loc="upper right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -26,36 +26,43 @@ the flip switch opens and the input switch closes, so each plate of Cs moves onl
 
 ## Results
 
-The figures below come from two runs of revision 38ce7fe. The extracted-core figures are from the whole sign-off run
-that `.ci/run` made on a clean clone (`signoff run` of each configuration, its spec/values.csv), in which every bench
+The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made
+on a clean clone of revision 15f6e10 (`signoff run` of each configuration, its spec/values.csv), in which every bench
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
-the other blocks. The schematic figures are from `make schematic`, the same benches with `fh_core` as its schematic.
-Every bench runs at reltol 1e-4, and a run ten times tighter moved no figure by more than 0.35 % of its limit
-(doc/tolerance.rst). The worst figure is over the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
-ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
+the other blocks. The schematic figures are from `make schematic` at revision d5859dc, whose circuits and benches
+15f6e10 keeps, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter moved no
+figure by more than 0.72 % of its limit (doc/tolerance.rst). The worst figure is over the corners tt (tt, 1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
 
 | Row | Limit | tt fast | tt slow | Worst, extracted core | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
-| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 34.7 | | 36.5 (ff_hot) | 31.1 (ff_hot) | met |
-| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 95.0 | 95.9 (ss_cold) | 84.8 (ss_cold) | met |
-| pm_hold: hold-phase loop margin | at least 60 deg | 67.5 | 67.6 | 66.2 (ff_hot, slow) | 66.5 (ff_hot, slow) | met |
-| pm_sample: sample-phase loop margin | at least 60 deg | 65.4 | 67.0 | 64.4 (ff_hot, fast) | 64.4 (ff_hot, fast) | met |
-| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 84.5 | | 79.3 (ss_cold) | 79.4 (ss_cold) | met |
-| gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 74.9 | 76.0 | 71.4 (ff_hot, fast, 0.5 V) | | met |
-| offset_sigma: output offset sigma | at most 6 mV | 0.13 | 0.13 | 0.28 (ff_hot, slow) | | met |
-| supply_fast: supply current | at most 0.9 mA | 0.471 | | tt only | | met |
+| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 34.0 | | 35.4 (ff_hot) | 30.6 (ss_cold) | met |
+| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 92.3 | 93.1 (ss_cold) | 82.1 (ss_cold) | met |
+| pm_hold: hold-phase loop margin | at least 60 deg | 67.6 | 67.8 | 66.3 (ff_hot, slow) | 66.6 (ff_hot, slow) | met |
+| pm_sample: sample-phase loop margin | at least 60 deg | 65.6 | 67.0 | 64.4 (ff_hot, fast) | 64.4 (ff_hot, fast) | met |
+| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 84.9 | | 79.0 (ss_cold) | 80.6 (ss_cold) | met |
+| gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 75.2 | 76.1 | 72.5 (ff_hot, fast, 0.5 V) | | met |
+| offset_sigma: output offset sigma | at most 6 mV | 0.21 | 0.22 | 0.43 (ff_hot, slow) | | met |
+| supply_fast: supply current | at most 0.9 mA | 0.470 | | tt only | | met |
 | supply_slow: supply current (stretch) | at most 0.15 mA | | 0.127 | tt only | | met |
-| sfdr_typical: SFDR (stretch) | at least 66 dB | 84.5 | | tt only | | met |
-| function_typical: held minus input | at most 8 mV | 0.89 | 0.90 | tt only | | met |
-| function: held minus input | at most 8 mV | 0.89 | 0.90 | 1.04 (ff_hot, fast) | | met |
-| stress: largest terminal-pair voltage of the switches | at most 100 % | 102.5 | | 103.2 (ss_cold, fast) | | missed, pending |
+| sfdr_typical: SFDR (stretch) | at least 66 dB | 84.9 | | tt only | | met |
+| function_typical: held minus input | at most 8 mV | 1.19 | 1.22 | tt only | | met |
+| function: held minus input | at most 8 mV | 1.19 | 1.22 | 1.22 (tt, slow) | | met |
+| stress: largest terminal-pair voltage of the switches | at most 100 % | 102.4 | | 102.8 (ss_cold, fast) | | missed, pending |
 | model_settle: model against transistors | at most 10 % | | | | | not built, pending |
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
 `vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. Drawing the core
-costs about 5 ns of settling in fast mode and 11 to 12 ns in slow mode. The extraction adds about 0.45 pF of wiring,
-whose largest parts are 45 fF from `out` to `stage1` beside Cc and 33 to 63 fF from `out`, `stage1` and `tail` to the
-rails. Which of them costs the settling was not run apart.
+costs about 5 ns of settling in fast mode and 11 to 13 ns in slow mode. The extraction adds about 0.45 pF of wiring, whose
+largest parts are 45 fF from `out` to `stage1` beside Cc and 33 to 63 fF from `out`, `stage1` and `tail` to the rails.
+Which of them costs the settling was not run apart.
+
+`vref` is 0.6 V, the specification's input level, which is 50 mV above the plan's first choice. The drain of the input
+pair's XM2 sits at the second stage's gate-source voltage and its source at `vref` plus the lvt pair's source-gate
+voltage, so at fs and 85 C, where those thresholds move apart, XM2 needed the higher level for the gain row. The tail
+source pays for it at ss, 1.62 V and -40 C, where it keeps 0.124 V against 0.141 V of saturation voltage and carries
+53 uA instead of 57 uA, and every locked row at ss_cold but stress is met. The feedback switch is 24 um wide, for 140 Ohm at ss_cold
+with both ends at 0.6 V (doc/attempts/gain_headroom.rst).
 
 The stress row is missed. Seven devices of the bootstrapped switch have a gate on a clock line and another terminal on
 the opposite rail, so they sit at exactly 100 % of the supply, and the few millivolts by which the clock lines overshoot
@@ -63,7 +70,7 @@ at their edges read above the limit. Three attempts are recorded in doc/attempts
 signoff/pending with the other open items.
 
 `fh_core` alone passes its own sign-off (signoff/fh_core.toml): DRC in both rule decks, LVS, extraction and the gain
-row on the extracted core at every corner, 71.4 to 77.8 dB. It is 64.3 by 45.5 um (2933 um2).
+row on the extracted core at every corner, 72.5 to 77.9 dB with its `inp` at 0.6 V. It is 64.3 by 45.5 um (2933 um2).
 
 ![fh_core layout](doc/plots/fh_core_layout.png)
 
@@ -74,10 +81,11 @@ the second stage in one p-tap ring.
 
 ![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
 
-The plot shows the settle bench at tt in fast mode, from the schematic of an earlier revision (`make sim`, drawn by
-doc/plots/plot_settle.py). In the sample phase `vout` rests at `vref`. Each hold settles to the sample, and the two long
-holds carry the timed steps. After each opening the ADC capacitor jumps by the channel charge of the bench's own ADC
-switch, and the held value is read just before the opening.
+The plot shows the settle bench at tt in fast mode with the extracted core, at revision 15f6e10 (`signoff sim
+signoff/fujara_hold.toml settle --corner tt --at slow=0`, drawn by doc/plots/plot_settle.py). In the sample phase
+`vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps. After each
+opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is read just
+before the opening.
 
 ### The project's own rows
 
@@ -87,40 +95,43 @@ the rails. The figures are from the same sign-off run, with the extracted core.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.19 | 1.71 | 0.94 | met |
-| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.50 | 0.75 | 0.38 | met |
-| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.09 | 1.56 | 0.86 | met |
+| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.49 | 0.74 | 0.36 | met |
+| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.10 | 1.57 | 0.86 | met |
 | clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.52 | 0.74 | 0.42 | met |
 | clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.78 | 1.12 | 0.62 | met |
-| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 103.2 | 106.0 | 101.6 | missed, pending |
-| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 0.84 | 0.27 | 0.92 | met |
-| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 105.8 | 105.3 | 104.1 | missed, pending |
-| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 124.1 | 119.4 | 125.0 | missed, pending |
+| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 101.7 | 101.6 | 101.6 | missed, pending |
+| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 1.13 | 0.30 | 1.10 | met |
+| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 106.4 | 104.8 | 108.3 | missed, pending |
+| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 119.0 | 113.8 | 121.3 | missed, pending |
 
-The top plate floats when the flip switch closes, so after a 1.3 V sample it dips below `vss` and the dummy beside the
-feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a sample
-at `vdd` the same dip is deeper, and the top plate's jump when p1e closes kicks the bottom plate above `vdd`
-(doc/failures/overrange-bottom-plate-kick.rst). Both need a change to the sampling network and stand in
-signoff/pending.
+The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside
+the feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a
+sample at `vdd` the same dip is deeper, and when p1e closes the output, above what the feedback switch passes, drags the
+top plate up for nanoseconds, so the bottom plate rises above `vdd` while it floats between p2 and p1
+(doc/failures/overrange-bottom-plate-kick.rst). Three and four attempts are recorded in
+doc/attempts/sampler_stress.rst and doc/attempts/overrange.rst. The cure needs a change to the sampling network, and
+the rows stand in signoff/pending.
 
 ### Crossings
 
-The short benches also ran outside CI at the 22 crossings of the ranges (`make crossings`, doc/crossings.rst). Every
-crossing where a row failed, in the first circuit or now, is a row of signoff/crossings.toml, which CI runs whole. The
-figures below are from the same sign-off run, fast and slow mode, with the extracted core.
+The short benches also ran outside CI at the 22 crossings of the ranges (`make crossings` at revision d1a662c,
+doc/crossings.rst), where every locked row is met. Every crossing where a row failed, in the first circuit or since,
+is a row of signoff/crossings.toml, which CI runs whole. The figures below are from the same sign-off run, fast and
+slow mode, with the extracted core.
 
 | Row | Limit | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C | fs, 1.62 V, 85 C | ff, 1.98 V, -40 C | Status |
 |---|---|---|---|---|---|---|
-| gain: output 0.5 to 1.3 V | at least 66 dB | 71.8 | 69.2 | 64.5 | | missed at fs, pending |
-| gain_headroom: output at 1.3 V | at least 72 dB | 71.8 | 69.2 | 64.5 | | missed, pending |
-| pm_hold | at least 60 deg | | 67.4 | 67.8 | | met |
-| clock_p1e_lead | at least 0.3 ns | | | | 0.35 | met |
+| gain: output 0.5 to 1.3 V | at least 66 dB | 72.1 | 70.2 | 67.2 | | met |
+| gain_headroom: output at 1.3 V | at least 72 dB | 72.1 | 70.2 | 67.2 | | missed at ff and fs, pending |
+| pm_hold | at least 60 deg | | 67.6 | 67.7 | | met |
+| clock_p1e_lead | at least 0.3 ns | | | | 0.34 | met |
 | clock_gap_min | at least 0.3 ns | | | | 0.35 | met |
-| clock_p1e_overlap | 0.1 to 2 ns | | | | 0.73 | met |
+| clock_p1e_overlap | 0.1 to 2 ns | | | | 0.74 | met |
 
-At fs and 85 C the input pair's XM2 keeps only 0.36 V between drain and source, because its drain sits at the NMOS
-second stage's gate-source voltage and its source at `vref` plus the lvt pair's, and those thresholds move apart there.
-Three attempts at sizing are recorded in doc/attempts/gain_headroom.rst. The cure is a first stage whose drain does not
-track the NMOS threshold.
+The 72 dB of gain_headroom is the plan's budget line for the top of the output range at the low supply and 85 C. At fs
+XM2 keeps 0.48 V between drain and source against 0.31 V of saturation voltage, and XM6 has 0.32 V at 1.3 V out. Four
+attempts are recorded in doc/attempts/gain_headroom.rst. Meeting the line at ff and fs needs a first stage whose drain
+does not track the NMOS threshold.
 
 ## Ports
 
