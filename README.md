@@ -184,7 +184,7 @@ behavioural sample-and-hold (tests/cases/toy_hold.spice) with known settling, ca
 ## Usage
 
 You need the tools of this machine: ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command.
+with NumPy and pytest (and Matplotlib for doc/plots/plot_settle.py), and `signoff`, the project's sign-off command.
 
 | Command | What it does |
 |---|---|
