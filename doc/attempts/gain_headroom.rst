@@ -20,7 +20,8 @@ out at one end as XM2 does at the other. Sizing moves the split only by tens of 
 The table gives the gain in dB in fast mode at 1.62 V and 85 C, and the cost as settle_ns and pm_hold at tt. The
 figures of attempts 1 and 2 come from the deck with the operating point printed, which reads up to 0.7 dB below the
 bench for the same circuit. Attempts 1 to 3 ran on the schematic of ``fh_core``, attempt 4 on its extracted layout
-(the cost column of attempt 4 is the whole circuit with the extracted core).
+(the cost column of attempt 4 is the whole circuit with the extracted core, with the feedback switch at 24 um for
+0.6 V and at 16 um for 0.65 V).
 
 ==============================  ==========  ==========  ==========  ===================
 Sizing                          fs, 1.3 V   fs, 0.5 V   ff, 1.3 V   Cost at tt

@@ -23,7 +23,9 @@ plate the kick decays, but in the 0.8 ns between p2 opening and p1 closing the b
 plate up to 1.90 V. The flip switch's main device, off with its gate at ``vss``, then sees 105 %.
 
 Each attempt below ran the overrange bench in fast mode (``signoff sim signoff/fujara_hold.toml overrange --at slow=0``)
-on a copy with the patch beside this file applied, with the extracted ``fh_core``.
+with the extracted ``fh_core``. Attempts 2 to 4 ran on copies of revision d1a662c with the patch beside this file
+applied. The ``vref`` 0.6 V row is revision d1a662c itself, and the 0.65 V row a copy of revision edd7726 with ``vref``
+at 0.65 V and the feedback switch still at 16 um.
 
 ==================================  ========================  ===================================
 Attempt                             overrange_stress, %       overrange_sampler_stress, %
