@@ -3,7 +3,8 @@ CONFIG := signoff/fujara_hold.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings schematic
+.PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings schematic model noise \
+	startup mode_change model-records
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -64,8 +65,64 @@ crossings: check-generated
 	done
 	$(PYTHON) records/crossings_table.py
 
+# Run the model's testbench in Icarus and in Verilator
+# The testbench's waits to the end of a hold are computed, so Verilator's zero-delay warning is silenced.
+MODEL_SOURCES := model/fh_model.sv model/fh_model_tb.sv
+model:
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/fh_model_tb.vvp $(MODEL_SOURCES)
+	vvp -n build/model/fh_model_tb.vvp
+	verilator --binary --timing -Wno-ZERODLY -j 1 -Mdir build/model/verilator --top-module fh_model_tb $(MODEL_SOURCES)
+	build/model/verilator/Vfh_model_tb
+
+# Estimate the sampled output noise at every corner in both modes, for the datasheet
+# Each run goes on past a failed one, and the table marks the failure and makes the target fail.
+NOISE_CORNERS := tt ss_cold ff_hot
+noise: check-generated
+	rm -rf build/noise
+	mkdir -p build/noise
+	for corner in $(NOISE_CORNERS); do \
+	  for slow in 0 1; do \
+	    echo "noise: $$corner slow=$$slow"; \
+	    signoff sim $(CONFIG) noise --corner $$corner --at slow=$$slow > build/noise/$${corner}_slow$$slow.log 2>&1 || true; \
+	    cp build/signoff/fujara_hold.sim.noise/spec/noise/$${corner}_slow_$$slow.0/post.log \
+	      build/noise/$${corner}_slow$$slow.post.log 2>/dev/null || true; \
+	  done; \
+	done
+	$(PYTHON) records/noise_table.py
+
+# Corners of the start-up and mode-change tables
+# Each run keeps its own log with its exit status, because the next run empties the bench's folder, and the table marks a failed run.
+TRANSIENT_CORNERS := tt ss_cold ff_hot
+
+# Run the start-up bench at every corner in both modes and tabulate it
+startup: check-generated
+	mkdir -p build/transient
+	for corner in $(TRANSIENT_CORNERS); do for slow in 0 1; do \
+	  echo "startup: $$corner slow=$$slow"; \
+	  signoff sim $(CONFIG) startup --corner $$corner --at slow=$$slow > build/transient/startup_$${corner}_slow$$slow.log 2>&1; \
+	  echo "exit $$?" >> build/transient/startup_$${corner}_slow$$slow.log; \
+	done; done
+	$(PYTHON) records/transient_table.py startup
+
+# Run the mode-change bench, fast to slow and back, at every corner and tabulate it
+mode_change: check-generated
+	mkdir -p build/transient
+	for corner in $(TRANSIENT_CORNERS); do \
+	  echo "mode_change: $$corner"; \
+	  signoff sim $(CONFIG) mode_change --corner $$corner > build/transient/mode_change_$$corner.log 2>&1; \
+	  echo "exit $$?" >> build/transient/mode_change_$$corner.log; \
+	done
+	$(PYTHON) records/transient_table.py mode_change
+
+# Run the model's long records at each corner, with the parameters that the model bench printed there
+# MODEL_RUNS holds one folder a corner, each with the model bench's command.log, from signoff run or signoff sim.
+MODEL_RUNS ?= build/signoff/fujara_hold/spec/model
+model-records:
+	$(PYTHON) records/model_records.py $(MODEL_RUNS)
+
 # Measurement tests, the layout, the whole sign-off, then what is still open
-test: check-generated extract
+test: check-generated model extract
 	$(PYTHON) -m pytest -v tests
 	signoff run signoff/fh_core.toml
 	signoff run $(CONFIG)

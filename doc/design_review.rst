@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
 changed the plan, and none eased a limit of the specification. A second reading of the plan and the specification
 added R11 and R12. The first circuit was then read as netlists and waveforms and run at crossings of the ranges, at a
 tighter simulator tolerance and with inputs outside the range (R13 to R17), and the revised plan was read once more
-(R18 to R22). R20 and R22 concern the model and the sampled noise and come with them. The last column names the test
+(R18 to R22). R20 and R22 concern the model and the sampled noise and came with them. The last column names the test
 or run that covers each finding.
 
 .. list-table::
@@ -166,9 +166,31 @@ or run that covers each finding.
        it reads 101.6 to 101.7 % in fast mode and 102.9 % in slow mode at ss_cold. The rows stand in
        signoff/pending (doc/attempts/sampler_stress.rst).
      - settle bench (row sampler_stress), overrange bench (row overrange_sampler_stress)
+   * - R20
+     - A quarter of the bias quarters SR but lowers gm1, and so GBW, only by about 2.3. A model whose slow mode is the
+       fast one at a quarter of GBW reads 111 ns where the transistors take 75 ns, and model_settle, which compares
+       the fast mode, never sees it.
+     - medium
+     - The model has its own GBW, SR, A0 and offset in each mode, which the model bench takes from block runs of
+       ``fh_core`` in that mode (GBW 40.4 MHz fast and 16.4 MHz slow at tt, a ratio of 2.5, and SR 72 and 20 V/us).
+       The bench prints the slow-mode error as the project's own row model_settle_slow, at most 10 %, and the
+       model's testbench fails a planted slow mode that reuses the fast GBW at a quarter.
+     - model bench (rows model_settle and model_settle_slow), ``make model`` (tests/test_model.py,
+       tests/cases/model_slow_gbw_quartered.patch)
    * - R21
      - The p1e lead was 0.32 ns at ff_hot, and ff at -40 C and 1.98 V, never run, gave 0.26 to 0.29 ns.
      - high
      - The short benches run at every process corner at both supply and temperature ends and at the passives'
        crossings. The new clock generator reads 0.35 ns of lead and gap at ff, -40 C, 1.98 V.
      - ``make crossings``, recorded in doc/crossings.rst; signoff/crossings.toml (clock rows at ff_highv_cold)
+   * - R22
+     - The held output carries v_bot - v_top/beta, so top-plate noise reaches it 1.25 times larger than "noise across
+       Cs" counts it. The amplifier's noise is sampled twice and its flicker part cancels, but integrating it to the
+       lowest frequency in both phases counts flicker twice, and each decade lower adds to it.
+     - medium
+     - The noise bench reads v(bot) - v(top)/beta through a bench-only source, with beta from a hold-phase AC
+       divider, and weights the amplifier's noise by 2 sin^2(pi f dt) in each phase, 4 sin^2(pi f dt) where the
+       phases agree. The result does not depend on the lower limit (the first decade holds below 0.001 %), and the
+       datasheet states the method. The estimate is 317 to 597 uV rms, above the plan's 150 to 190 uV budget
+       (doc/failures/noise-above-budget.rst).
+     - noise bench (``make noise``, tests/test_noise.py), datasheet

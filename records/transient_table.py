@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Start-up and mode-change tables"""
+
+import math
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LOGS = ROOT / "build" / "transient"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+# Runs of each bench: log name, where, command arguments and the columns it fills
+BENCHES = {
+    "startup": {
+        "title": "Start-up",
+        "runs": [(f"startup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode",
+                  f"startup --corner {corner} --at slow={slow}")
+                 for corner in CORNERS for slow in (0, 1)],
+        "columns": [("startup_ns", "Start-up (ns)", "{:.1f}"),
+                    ("startup_samples", "Samples", "{:.0f}"),
+                    ("vout_peak_ramp_v", "vout peak in the ramp (V)", "{:.3f}"),
+                    ("vout_peak_v", "vout peak to the first hold (V)", "{:.3f}"),
+                    ("startup_worst_after_mv", "Worst error after (mV)", "{:.2f}")],
+        "about": "The supply ramps from 0 to its corner level in 1 us, with `iref`, `vref` and `slow`. `vin` (1 kOhm) "
+                 "steps in and `clk` starts at the mode's rate when `vdd` is within 1 %. The input alternates between "
+                 "1.3 and 0.5 V, so every sample is a full step. Start-up is the time from `vdd` within 1 % to the "
+                 "ADC opening that ends the first sample held within 8 mV of its input. The output's peak is taken "
+                 "over the ramp, and up to the first `clk` rise. The worst error after start-up is over the remaining "
+                 "samples of the twelve.",
+    },
+    "mode_change": {
+        "title": "Mode change",
+        "runs": [(f"mode_change_{corner}", corner, f"mode_change --corner {corner}") for corner in CORNERS],
+        "columns": [("mode_samples_to_slow", "Samples to slow", "{:.0f}"),
+                    ("mode_first_error_to_slow_mv", "First error to slow (mV)", "{:.2f}"),
+                    ("mode_samples_to_fast", "Samples to fast", "{:.0f}"),
+                    ("mode_first_error_to_fast_mv", "First error to fast (mV)", "{:.2f}")],
+        "about": "Six fast periods, six slow and eight fast, with the input alternating between 1.3 and 0.5 V. "
+                 "`slow` (1 kOhm) and the clock rate change together at a falling `clk` edge. A count is the "
+                 "samples from the change to the first from which every held sample of the new mode is within "
+                 "8 mV of its input, so 1 means that the first sample after the change is already there.",
+    },
+}
+
+
+def read_run(bench, name, columns):
+    """Figures of one run, or the reason it failed."""
+    log = LOGS / f"{name}.log"
+    if not log.exists():
+        return None, "no log"
+    text = log.read_text()
+
+    # Check the exit status and the netlist
+    status = re.search(r"^exit (\d+)$", text, re.M)
+    if not status:
+        return None, "no exit status"
+    error = re.search(r"Error: (.*?)(; see .*)?$", text, re.M)
+    if error:
+        return None, error[1]
+    if status[1] != "0":
+        return None, f"exit {status[1]}"
+    netlist = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", text, re.M)
+    if not netlist:
+        return None, "no netlist line"
+    if "fh_core" in netlist[1].split(", "):
+        return None, "fh_core simulated as its schematic"
+
+    # Read the printed figures
+    summary = re.search(rf"^{bench} [^:]*: (.*)$", text, re.M)
+    printed = dict(re.findall(r"(\w+)=([^,\s]+)", summary[1])) if summary else {}
+    figures = {}
+    for key, _, _ in columns:
+        try:
+            value = float(printed[key])
+        except (KeyError, ValueError):
+            return None, f"no {key}"
+        if not math.isfinite(value):
+            return None, f"{key} is {printed[key]}"
+        figures[key] = value
+    return figures, None
+
+
+def main(argv):
+    names = argv or list(BENCHES)
+    failed = []
+    for bench in names:
+        if bench not in BENCHES:
+            sys.exit(f"transient_table.py: no bench {bench}")
+        spec = BENCHES[bench]
+        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command"]
+        rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+
+        # Fill one row for each run
+        for name, where, arguments in spec["runs"]:
+            figures, reason = read_run(bench, name, spec["columns"])
+            if figures is None:
+                print(f"transient_table.py: {bench} at {where} failed: {reason}")
+                failed.append(f"{bench} at {where}")
+                cells = [f"**failed**: {reason}"] + [""] * (len(spec["columns"]) - 1)
+            else:
+                print(f"transient_table.py: {bench} at {where} read")
+                cells = [form.format(figures[key]) for key, _, form in spec["columns"]]
+            command = f"`signoff sim signoff/fujara_hold.toml {arguments}`"
+            rows.append("| " + " | ".join([where] + cells + [command]) + " |")
+
+        # Write the table
+        text = [f"# {spec['title']}", "", spec["about"], "",
+                "Every figure is from the extracted core (Magic's extraction of `fh_core`, capacitance only) with "
+                "the schematics of the other blocks. Each run's log is in build/transient, named after the bench, the corner and the mode.", "", *rows, ""]
+        out = LOGS / f"{bench}.md"
+        out.write_text("\n".join(text))
+        print(f"transient_table.py: wrote {out.relative_to(ROOT)}")
+
+    if failed:
+        print("transient_table.py: failed runs: " + ", ".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

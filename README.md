@@ -24,6 +24,9 @@ flip switch (p2) then connects the bottom plate to `vout`, and the output settle
 amplifier's offset cancelled. At `clk` falling the feedback switch closes while the flip switch is still closed, then
 the flip switch opens and the input switch closes, so each plate of Cs moves only while the other is driven.
 
+The datasheet, doc/datasheet.md, is the user guide to the IP: pins, operating conditions, timing, every row with its
+least, typical and greatest figure, the sampled noise, start-up, mode change and the SystemVerilog model.
+
 ## Results
 
 The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made
@@ -175,21 +178,30 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 | offset | offset.sp | `offset_mv` at a 0.9 V input, from an operating point, over two periods |
 | sfdr | sfdr.sp, sfdr.py | `sfdr_db` of 64 held samples of a 0.8 Vpp sine at 31/64 of 10 MHz after 8 periods of lead-in |
 | clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `p1e_overlap_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
+| model | model_bench.py, model_amp.sp | block runs of `fh_core` in each mode (A0 and GBW from an AC run with the hold load, slew rate from a 0.5 V input step, offset, beta from a hold-phase AC divider), the clock bench's `clk` to p2 delay, the settle deck in each mode and the SystemVerilog model on the settle deck's schedule; `settle_error_pct` and `settle_error_slow_pct`, the model's settling against the transistors', and every parameter |
+| noise | noise.sp, noise.py | `noise_sample_uv`, `noise_hold_uv` and `noise_uv`, the sampled noise estimated from `.noise` with the whole IP held in each phase; datasheet only, no row |
+| startup | startup.sp | `startup_ns` and `startup_samples`, from `vdd` within 1 % to the first sample within 8 mV, and `vout`'s peak during power-up; datasheet only |
+| mode_change | mode_change.sp | `mode_samples_to_slow` and `mode_samples_to_fast`, samples from a change of `slow` and the clock rate until every sample is within 8 mV; datasheet only |
+| timing | timing.sp | the waveforms of the timing diagram; datasheet only |
 | overrange | overrange.sp | `recovery_mv`, the held-minus-input of the first in-range sample after a sample at `vss` and one at `vdd`; `stress_pct` and `sampler_stress_pct` as in settle |
 
 The measurements that the project writes have their own tests in tests/: sfdr.py on coherent sines with known spurs and
-on bad sample files, the double-injection loop gain on a two-pole loop with a known margin, and the settle bench on a
-behavioural sample-and-hold (tests/cases/toy_hold.spice) with known settling, capture, current and stress.
+on bad sample files, the double-injection loop gain on a two-pole loop with a known margin, the settle bench on a
+behavioural sample-and-hold (tests/cases/toy_hold.spice) with known settling, capture, current and stress, the model
+bench's script on exponentials and model parameters with known settling and on missing or garbled simulator output, and
+noise.py on sources with a known integral. The model's own testbench (model/fh_model_tb.sv) checks it against its
+equations, and tests/test_model.py checks that it fails on planted bugs (tests/cases/).
 
 ## Usage
 
-You need the tools of this machine: ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3
-with NumPy and pytest (and Matplotlib for doc/plots/plot_settle.py), and `signoff`, the project's sign-off command.
+You need the tools of this machine: ngspice 45, Magic, Netgen, KLayout, Icarus Verilog 13 and Verilator 5, the sky130A
+PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest (and Matplotlib for the plots in doc/plots/), and `signoff`, the
+project's sign-off command.
 
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: the settle bench in both modes and the SFDR bench at the typical corner, with their figures |
-| `make test` | The tests of the project's own measurements, the layout of `fh_core` and its extraction, then `signoff run` of signoff/fh_core.toml, signoff/fujara_hold.toml and signoff/crossings.toml, each whole, then the pending list |
+| `make test` | The model's testbench (`make model`), the tests of the project's own measurements, the layout of `fh_core` and its extraction, then `signoff run` of signoff/fh_core.toml, signoff/fujara_hold.toml and signoff/crossings.toml, each whole, then the pending list |
 | `make layout` | Draws `fh_core` from layout/fh_core.tcl into build/layout/fh_core.gds |
 | `make extract` | Extracts `fh_core` and merges its parallel fingers into build/extracted/fh_core_merged.spice (layout/merge_fingers.py), the netlist that every bench simulates |
 | `make tolerance` | Runs every bench at tt in fast mode at reltol 1e-4 and 1e-5 and records the moves in doc/tolerance.rst |
@@ -197,6 +209,10 @@ with NumPy and pytest (and Matplotlib for doc/plots/plot_settle.py), and `signof
 | `make schematic` | Runs the benches of the extracted-core rows with `fh_core` as its schematic, every corner, into build/schematic/ |
 | `make benches` | Types out the settle and overrange benches' schedules and the stress and junction probes (benches/gen_settle.py) after a change to the switches |
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
+| `make model` | Runs the model's self-checking testbench in Icarus and in Verilator |
+| `make noise` | Runs the noise bench at tt, ss_cold and ff_hot in both modes into build/noise/table.md |
+| `make startup`, `make mode_change` | Run the start-up and mode-change benches at the three corners into build/transient/ |
+| `make model-records` | Runs the model's 4096-sample spectrum and slow ramps at each corner, with the parameters that the model bench printed there (`MODEL_RUNS`, by default the last sign-off run), into build/model_records/ |
 
 `signoff` judges every bench of signoff/fujara_hold.toml against the specification's limits at the typical, slow-cold
 and fast-hot corners, with a fixed-seed mismatch run for the offset, checks the drawn `fh_core` in signoff/fh_core.toml,
