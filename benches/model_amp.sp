@@ -2,20 +2,20 @@
 .include ../circuits/fh_sampler.spice
 .include ../circuits/fh_core.spice
 
-.param slow=0 powered=1 ramp=1n overdrive=0.1 scale={1+3*slow}
+.param slow=0 powered=1 ramp=1n
 
 .include supplies.inc
 
 * Open loop with the hold load, its output held at a level by a DC servo
+* The servo acts through 1 GOhm, not through the gain bench's inductor, because an inductor of 1e9 H leaves the AC
+* matrix so ill-conditioned above 100 kHz that GBW moved by 2 % with the tolerance.
 Xopen vdd 0 iref slow vref inn out fh_core
 XCload 0 out sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 Vtarget target 0 0.9
 Eservo servo vref_source out target 10
-Lservo servo inn 1e9
+Rservo servo inn 1g
 Cinject inn stimulus 1
-* The stimulus also steps the input by the overdrive, down and then up, for a slew in each direction.
-Vstimulus stimulus 0 dc 0 ac 1 pwl(0 0 {20n*scale} 0 {20n*scale+1n} {-overdrive} {320n*scale} {-overdrive}
-+ {320n*scale+1n} {overdrive})
+Vstimulus stimulus 0 dc 0 ac 1
 
 * Hold-phase feedback network on a second core, its output driven
 * The top plate has no DC path in the hold, so a 1 GOhm tie to vref sets its level.
@@ -27,8 +27,6 @@ Cw_top top_divider 0 8f $ the top level's wire load on the top plate
 Rtie_divider top_divider vref 1g
 Vdrive out_divider 0 dc 0.9 ac 1
 
-Vscale time_scale 0 {scale}
-
 .control
 * Each analysis opens a new plot, so values that cross analyses are kept in variables.
 op
@@ -39,10 +37,6 @@ if abs(level - v(target)) > 0.01
 end
 let vref_op = v(vref)
 set vref_op = "$&vref_op"
-let stop = 620n*v(time_scale)
-let fall_from = 320n*v(time_scale)
-set stop = "$&stop"
-set fall_from = "$&fall_from"
 
 * take the offset with the output at vref, where it rests in the sample phase
 alter vtarget dc=$vref_op
@@ -61,20 +55,9 @@ set a0_db = "$&a0_db"
 set gbw_mhz = "$&gain_mid"
 set beta = "$&divided"
 
-* time the slew over 0.2 V of the output range in each direction
-tran 0.05n $stop
-meas tran up_low when v(out)=1.0 rise=1
-meas tran up_high when v(out)=1.2 rise=1
-meas tran down_high when v(out)=1.0 fall=1 from=$fall_from
-meas tran down_low when v(out)=0.8 fall=1 from=$fall_from
-let sr_up_v_per_us = 0.2/(up_high - up_low)*1e-6
-let sr_down_v_per_us = 0.2/(down_low - down_high)*1e-6
-
 echo "a0_db = $a0_db"
 echo "gbw_mhz = $gbw_mhz"
 echo "beta = $beta"
 echo "offset_mv = $offset_mv"
-echo "sr_up_v_per_us = $&sr_up_v_per_us"
-echo "sr_down_v_per_us = $&sr_down_v_per_us"
 .endc
 .end

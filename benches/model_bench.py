@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import gen_settle  # noqa: E402
 
 MODES = {"fast": 0, "slow": 1}
-AMP_FIGURES = ["a0_db", "gbw_mhz", "beta", "offset_mv", "sr_up_v_per_us", "sr_down_v_per_us"]
+AMP_FIGURES = ["a0_db", "gbw_mhz", "beta", "offset_mv"]
+SLEW_FIGURES = ["sr_up_v_per_us", "sr_down_v_per_us"]
 CLOCK_FIGURES = ["p2_delay_ns"]
 SETTLE_FIGURES = ["settle_up_ns", "settle_down_ns", "settle_ns"]
 TRACE_STEP_NS = 0.05
@@ -244,8 +245,10 @@ def main():
     paths = environment()
 
     # Run the block runs of fh_core and the clock generator
-    amp = {mode: simulate(f"amp_{mode}", "model_amp.sp", {"slow": slow, "overdrive": 0.5}, paths, AMP_FIGURES)
-           for mode, slow in MODES.items()}
+    amp = {}
+    for mode, slow in MODES.items():
+        amp[mode] = simulate(f"amp_{mode}", "model_amp.sp", {"slow": slow}, paths, AMP_FIGURES)
+        amp[mode].update(simulate(f"slew_{mode}", "model_slew.sp", {"slow": slow}, paths, SLEW_FIGURES))
     clock = simulate("clock", "clock.sp", {}, paths, CLOCK_FIGURES)
 
     # Run the transistor settle deck in each mode

@@ -2,19 +2,16 @@
 """Plot the hold-phase loop gain from a signoff sim run."""
 
 import argparse
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
+from rerun import rerun  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 RUN = ROOT / "build/signoff/fujara_hold.sim.loop_hold/spec/loop_hold/tt_slow_0.0"
@@ -27,19 +24,9 @@ def loop_gain(run):
     deck, count = ANCHOR.subn(lambda found: found[0] + "wrdata loop_$level magnitude angle\n", deck)
     if count != 1:
         raise SystemExit(f"plot_loop.py: cannot find the loop gain in {run / 'run.sp'}")
-    with tempfile.TemporaryDirectory() as folder:
-        folder = pathlib.Path(folder)
-        for name in run.iterdir():
-            if name.is_file() and name.suffix in (".spice", ".txt"):
-                shutil.copy(name, folder / name.name)
-        (folder / "run.sp").write_text(deck)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.parents[2] / "spice"))
-        print(f"plot_loop.py: running ngspice on {run / 'run.sp'}")
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, check=True, capture_output=True)
-        curves = {}
-        for level in ("0.5", "0.8", "1.3"):
-            data = numpy.loadtxt(folder / f"loop_{level}")
-            curves[level] = (data[:, 0], data[:, 1], data[:, 3])
+    levels = ("0.5", "0.8", "1.3")
+    tables = rerun(run, deck, [f"loop_{level}" for level in levels], "plot_loop.py")
+    curves = {level: (data[:, 0], data[:, 1], data[:, 3]) for level, data in zip(levels, tables)}
     return curves
 
 

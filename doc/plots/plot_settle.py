@@ -2,18 +2,14 @@
 """Plot the settle bench's output and ADC sample from a signoff sim run."""
 
 import argparse
-import os
 import pathlib
-import shutil
-import subprocess
 import sys
-import tempfile
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy  # noqa: E402
+from rerun import rerun  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 RUN = ROOT / "build/signoff/fujara_hold.sim.settle/spec/settle/tt_slow_0.0"
@@ -25,16 +21,7 @@ def waveforms(run):
     deck = deck.replace("\n.control\nrun\n", "\n.control\nrun\nwrdata waves.txt v(vout) v(adc) v(clk)\n", 1)
     if "wrdata" not in deck:
         raise SystemExit(f"plot_settle.py: cannot find the control block of {run / 'run.sp'}")
-    with tempfile.TemporaryDirectory() as folder:
-        folder = pathlib.Path(folder)
-        for name in run.iterdir():
-            if name.is_file() and name.suffix in (".spice", ".txt"):
-                shutil.copy(name, folder / name.name)
-        (folder / "run.sp").write_text(deck)
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(run.parents[2] / "spice"))
-        print(f"plot_settle.py: running ngspice on {run / 'run.sp'}")
-        subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, check=True, capture_output=True)
-        data = numpy.loadtxt(folder / "waves.txt")
+    data, = rerun(run, deck, ["waves.txt"], "plot_settle.py")
     return data[:, 0], data[:, 1], data[:, 3], data[:, 5]
 
 

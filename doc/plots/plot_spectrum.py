@@ -49,7 +49,7 @@ def main():
 
     # Draw both, the model below as a line
     figure, axis = plt.subplots(figsize=(8, 3.4), dpi=100)
-    axis.plot(model[1:, 0], model[1:, 1], linewidth=0.6, color="grey", label="model, 4096 samples")
+    axis.plot(model[1:, 0], numpy.maximum(model[1:, 1], -160), linewidth=0.8, color="C1", label="model, 4096 samples")
     axis.stem(frequency[1:], transistors[1:], linefmt="C0-", markerfmt="C0o", basefmt=" ",
               bottom=-160, label="extracted core, 64 samples")
     axis.set_ylim(-160, 5)

@@ -30,10 +30,10 @@ least, typical and greatest figure, the sampled noise, start-up, mode change and
 ## Results
 
 The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made
-on a clean clone of revision 15f6e10 (`signoff run` of each configuration, its spec/values.csv), in which every bench
+on a clean clone of revision d3f7bee (`signoff run` of each configuration, its spec/values.csv), in which every bench
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
 the other blocks. The schematic figures are from `make schematic` at revision d5859dc, whose circuits and benches
-15f6e10 keeps, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter moved no
+d3f7bee keeps, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter moved no
 figure by more than 0.72 % of its limit (doc/tolerance.rst). The worst figure is over the corners tt (tt, 1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
 
@@ -52,7 +52,7 @@ figure by more than 0.72 % of its limit (doc/tolerance.rst). The worst figure is
 | function_typical: held minus input | at most 8 mV | 1.19 | 1.22 | tt only | | met |
 | function: held minus input | at most 8 mV | 1.19 | 1.22 | 1.22 (tt, slow) | | met |
 | stress: largest terminal-pair voltage of the switches | at most 100 % | 102.4 | | 102.8 (ss_cold, fast) | | missed, pending |
-| model_settle: model against transistors | at most 10 % | | | | | not built, pending |
+| model_settle: model against transistors, fast mode | at most 10 % | 2.94 | | 2.94 (tt) | | met |
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
 `vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. Drawing the core
@@ -84,11 +84,27 @@ the second stage in one p-tap ring.
 
 ![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
 
-The plot shows the settle bench at tt in fast mode with the extracted core, at revision 15f6e10 (`signoff sim
-signoff/fujara_hold.toml settle --corner tt --at slow=0`, drawn by doc/plots/plot_settle.py). In the sample phase
+The plot shows the settle bench at tt in fast mode with the extracted core, from its run in the CI run of revision
+d3f7bee (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
 `vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps. After each
 opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is read just
 before the opening.
+
+### The model
+
+model/fh_model.sv is a real-number SystemVerilog model of the whole sample-and-hold, a one-pole loop limited by its
+slew rate in the hold phase with its own parameters in each mode. The model bench takes the parameters at each corner
+from block runs of the extracted `fh_core` and compares the model's settling with the transistors' on the settle
+bench's schedule. The figures are from the same sign-off run. The model's testbench passes in Icarus and Verilator.
+
+| Corner | GBW fast / slow | SR fast / slow | Transistors fast / slow | Model fast / slow | Error fast / slow |
+|---|---|---|---|---|---|
+| tt | 40.4 / 16.4 MHz | 72.3 / 19.9 V/us | 34.0 / 92.3 ns | 35.0 / 91.0 ns | 2.94 / 1.41 % |
+| ss_cold | 41.0 / 17.3 MHz | 69.1 / 18.0 V/us | 34.6 / 93.1 ns | 35.1 / 90.5 ns | 1.49 / 2.77 % |
+| ff_hot | 39.7 / 16.5 MHz | 69.9 / 19.6 V/us | 35.4 / 91.5 ns | 35.9 / 91.9 ns | 1.34 / 0.48 % |
+
+GBW falls by 2.4 to 2.5 with a quarter of the bias and SR by 3.6 to 3.9, so the slow mode has parameters of its own.
+The datasheet gives every parameter, the sampled noise, start-up and mode change, and the model's long records.
 
 ### The project's own rows
 
@@ -106,6 +122,7 @@ the rails. The figures are from the same sign-off run, with the extracted core.
 | overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 1.13 | 0.30 | 1.10 | met |
 | overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 106.4 | 104.8 | 108.3 | missed, pending |
 | overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 119.0 | 113.8 | 121.3 | missed, pending |
+| model_settle_slow: model against transistors, slow mode | at most 10 % | 1.41 | 2.77 | 0.48 | met |
 
 The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside
 the feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a
@@ -178,7 +195,7 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 | offset | offset.sp | `offset_mv` at a 0.9 V input, from an operating point, over two periods |
 | sfdr | sfdr.sp, sfdr.py | `sfdr_db` of 64 held samples of a 0.8 Vpp sine at 31/64 of 10 MHz after 8 periods of lead-in |
 | clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `p1e_overlap_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
-| model | model_bench.py, model_amp.sp | block runs of `fh_core` in each mode (A0 and GBW from an AC run with the hold load, slew rate from a 0.5 V input step, offset, beta from a hold-phase AC divider), the clock bench's `clk` to p2 delay, the settle deck in each mode and the SystemVerilog model on the settle deck's schedule; `settle_error_pct` and `settle_error_slow_pct`, the model's settling against the transistors', and every parameter |
+| model | model_bench.py, model_amp.sp, model_slew.sp | block runs of `fh_core` in each mode (A0 and GBW from an AC run with the hold load, slew rate from a 0.5 V step at the input of the balanced core, offset, beta from a hold-phase AC divider), the clock bench's `clk` to p2 delay, the settle deck in each mode and the SystemVerilog model on the settle deck's schedule; `settle_error_pct` and `settle_error_slow_pct`, the model's settling against the transistors', and every parameter |
 | noise | noise.sp, noise.py | `noise_sample_uv`, `noise_hold_uv` and `noise_uv`, the sampled noise estimated from `.noise` with the whole IP held in each phase; datasheet only, no row |
 | startup | startup.sp | `startup_ns` and `startup_samples`, from `vdd` within 1 % to the first sample within 8 mV, and `vout`'s peak during power-up; datasheet only |
 | mode_change | mode_change.sp | `mode_samples_to_slow` and `mode_samples_to_fast`, samples from a change of `slow` and the clock rate until every sample is within 8 mV; datasheet only |

@@ -50,7 +50,7 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Process | SKY130 tt, ss and ff, with the resistors and capacitors at their matching end |
+| Process | SKY130 tt, ss and ff for every row, with the resistors and capacitors at the matching end, and sf and fs at the crossings |
 | `vin` source | at most 1 kOhm |
 | `vref` | 0.6 V from at most 1 kOhm |
 | `iref` | 10 uA from a source of 20 MOhm or more |
@@ -65,7 +65,7 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 ![Clock phases and ADC window](plots/timing.png)
 
 The diagram is one fast period at tt, simulated on the whole IP with the extracted core (`signoff sim
-signoff/fujara_hold.toml timing --corner tt`, drawn by doc/plots/plot_timing.py). The phase timing over the corners is in
+signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision d3f7bee, drawn by doc/plots/plot_timing.py). The phase timing over the corners is in
 the rows clock_delay to clock_gap_max below.
 
 | Interval | Value |
@@ -76,6 +76,11 @@ the rows clock_delay to clock_gap_max below.
 | `clk` rising to `vout` within 0.1 %, fast mode | 35.4 ns at most |
 | `clk` rising to `vout` within 0.1 %, slow mode | 93.1 ns at most |
 | ADC closes after `clk` rises, opens before `clk` falls | 3 ns, 2 ns |
+
+![Settle bench at tt in fast mode](plots/settle_tt_fast.png)
+
+The settle bench at tt in fast mode with the extracted core, from the sign-off run named under Performance (drawn by
+doc/plots/plot_settle.py). In the sample phase `vout` rests at `vref`, and each hold settles to its sample. The two long holds carry the timed steps.
 
 ## Performance
 
@@ -89,7 +94,13 @@ SystemVerilog model with those transistors. Where a row gives both modes, each h
 <!-- rows: begin -->
 <!-- rows: end -->
 
-The stress rows are missed by 2 to 21 % of the supply and stand open, each with its recorded attempts (see Open items).
+![Hold-phase loop gain at tt in fast mode](plots/loop_hold_tt_fast.png)
+
+The hold-phase loop gain at tt in fast mode at each output level, from the loop_hold run of the sign-off run named
+above (drawn by doc/plots/plot_loop.py). The dashed line marks the phase of a 60 deg margin.
+
+The stress rows are missed, by up to 3 % of the supply in normal operation and 21 % with inputs at the rails, and stand
+open with their recorded attempts (see Open items).
 
 ## Sampled noise
 
@@ -177,9 +188,11 @@ injection, noise, harmonic distortion of its own, the ADC's charge sharing and s
 from its parameters.
 
 The model bench (`model` in signoff/fujara_hold.toml, benches/model_bench.py) takes the parameters at each corner from
-block runs of `fh_core` (benches/model_amp.sp): A0 at 1 Hz and GBW as the gain times the frequency at 1 MHz from an AC
-run with the 1.5 pF hold load, the slew rate from a 0.5 V input step through the middle of the output range, the offset
-with the output at `vref`, and beta from an AC divider of Cs on the amplifier's input. The hold delay comes from the
+block runs of `fh_core`: A0 at 1 Hz and GBW as the gain times the frequency at 1 MHz from an AC run with the 1.5 pF
+hold load, the offset with the output at `vref`, and beta from an AC divider of Cs on the amplifier's input
+(benches/model_amp.sp), and the slew rate from a step of 0.5 V each way at the input of the balanced core, timed
+through the middle of the output range (benches/model_slew.sp). The model takes the rising slew rate, because the
+timed step rises. The hold delay comes from the
 clock bench. It then runs the transistor settle deck and the model on the same schedule and compares their settling.
 
 <!-- model: begin -->
@@ -192,6 +205,19 @@ the input pair's capacitance is lower and the transistors' beta is 0.02 to 0.04 
 
 <!-- records: begin -->
 <!-- records: end -->
+
+![Spectrum of the held samples at tt](plots/spectrum_tt.png)
+
+The plot sets the 64 held samples of the sfdr bench at tt (extracted core, the sign-off run named above) against the
+model's 4096 at tt (drawn by doc/plots/plot_spectrum.py).
+
+The spectrum is 4096 coherent samples of a 0.8 Vpp sine around 0.9 V at 1983/4096 of 10 MHz (4.84 MHz) in fast mode,
+after 8 periods of lead-in, each input taken when `clk` rises and read 0.1 ns before the ADC opens. The ramp is 1024
+samples from 0.5 to 1.3 V in each mode, and the offset and gain error are those of a straight line fitted to the held
+values, with the offset given at 0.9 V. The model has no distortion of its own, so its spectrum shows only the
+settling left when the ADC opens, and its static transfer shows only finite gain and the offset residue. Neither
+includes charge injection, which sets most of the transistors' held error of up to 1.2 mV (rows function and
+function_typical).
 
 ## Views and runs
 
