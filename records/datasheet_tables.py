@@ -69,13 +69,13 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
+    return f"{value:#.3g}" if abs(value) < 100 else f"{value:.1f}"
 
 
 def rows_table(folder):
     pending = pending_keys()
-    lines = ["| Row | Limit | Mode | Min | Typ (tt) | Max | Worst at | View | Status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Configuration | Row | Limit | Mode | Min | Typ (tt) | Max | Worst at | View | Status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for config in CONFIGS:
         values = values_of(folder, config)
         for row in rows_of(config):
@@ -99,7 +99,7 @@ def rows_table(folder):
                 if not inside and f"{config}:spec:{row['name']}" in pending:
                     status += ", pending"
                 where = re.sub(r",? ?sigma of \d+ samples| slow=[01](\.0)?", "", worst_where)
-                cells = [row["name"], limit_text(row), label, number(min(v for _, v in chosen)),
+                cells = [config, row["name"], limit_text(row), label, number(min(v for _, v in chosen)),
                          number(typ) if typ is not None else "", number(max(v for _, v in chosen)), where, view, status]
                 lines.append("| " + " | ".join(cells) + " |")
     return lines
@@ -124,11 +124,8 @@ def model_table(folder):
                     raise TableError(f"the model bench printed no {key} at {corner}")
                 cells.append(number(figures[corner][key]))
         lines.append(f"| {title} | " + " | ".join(cells) + " |")
-    errors = []
-    for mode, key in (("fast", "settle_error_pct"), ("slow", "settle_error_slow_pct")):
-        errors.append(f"| Settling error, model against transistors (%) {mode} | "
-                      + " | ".join(number(figures[corner][key]) for corner in CORNERS) + " |")
-    return lines, errors
+    errors = [number(figures[corner][key]) for key in ("settle_error_pct", "settle_error_slow_pct") for corner in CORNERS]
+    return lines, [f"| Settling error, model against transistors (%) | " + " | ".join(errors) + " |"]
 
 
 def noise_rows():

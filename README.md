@@ -30,12 +30,13 @@ least, typical and greatest figure, the sampled noise, start-up, mode change and
 ## Results
 
 The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made
-on a clean clone of revision d3f7bee (`signoff run` of each configuration, its spec/values.csv), in which every bench
+on a clean clone of revision e8f4c59 (`signoff run` of each configuration, its spec/values.csv), in which every bench
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
 the other blocks. The schematic figures are from `make schematic` at revision d5859dc, whose circuits and benches
-d3f7bee keeps, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter moved no
-figure by more than 0.72 % of its limit (doc/tolerance.rst). The worst figure is over the corners tt (tt, 1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
+e8f4c59 keeps, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter moved no
+figure by more than 0.72 % of its limit, nor a figure of the datasheet's own benches by more than 0.38 %
+(doc/tolerance.rst). The worst figure is over the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
+ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
 
 | Row | Limit | tt fast | tt slow | Worst, extracted core | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
@@ -52,7 +53,7 @@ figure by more than 0.72 % of its limit (doc/tolerance.rst). The worst figure is
 | function_typical: held minus input | at most 8 mV | 1.19 | 1.22 | tt only | | met |
 | function: held minus input | at most 8 mV | 1.19 | 1.22 | 1.22 (tt, slow) | | met |
 | stress: largest terminal-pair voltage of the switches | at most 100 % | 102.4 | | 102.8 (ss_cold, fast) | | missed, pending |
-| model_settle: model against transistors, fast mode | at most 10 % | 2.94 | | 2.94 (tt) | | met |
+| model_settle: model against transistors, fast mode | at most 10 % | 4.13 | | 4.63 (ss_cold) | | met |
 
 The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
 `vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. Drawing the core
@@ -85,7 +86,7 @@ the second stage in one p-tap ring.
 ![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
 
 The plot shows the settle bench at tt in fast mode with the extracted core, from its run in the CI run of revision
-d3f7bee (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
+e8f4c59 (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
 `vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps. After each
 opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is read just
 before the opening.
@@ -99,11 +100,11 @@ bench's schedule. The figures are from the same sign-off run. The model's testbe
 
 | Corner | GBW fast / slow | SR fast / slow | Transistors fast / slow | Model fast / slow | Error fast / slow |
 |---|---|---|---|---|---|
-| tt | 40.4 / 16.4 MHz | 72.3 / 19.9 V/us | 34.0 / 92.3 ns | 35.0 / 91.0 ns | 2.94 / 1.41 % |
-| ss_cold | 41.0 / 17.3 MHz | 69.1 / 18.0 V/us | 34.6 / 93.1 ns | 35.1 / 90.5 ns | 1.49 / 2.77 % |
-| ff_hot | 39.7 / 16.5 MHz | 69.9 / 19.6 V/us | 35.4 / 91.5 ns | 35.9 / 91.9 ns | 1.34 / 0.48 % |
+| tt | 40.4 / 16.4 MHz | 67.0 / 16.8 V/us | 34.0 / 92.3 ns | 35.4 / 95.6 ns | 4.13 / 3.50 % |
+| ss_cold | 41.0 / 17.3 MHz | 58.3 / 14.3 V/us | 34.6 / 93.1 ns | 36.2 / 97.9 ns | 4.63 / 5.25 % |
+| ff_hot | 39.7 / 16.5 MHz | 70.5 / 19.0 V/us | 35.4 / 91.5 ns | 35.8 / 92.8 ns | 1.23 / 1.41 % |
 
-GBW falls by 2.4 to 2.5 with a quarter of the bias and SR by 3.6 to 3.9, so the slow mode has parameters of its own.
+GBW falls by 2.4 to 2.5 with a quarter of the bias and SR by 3.7 to 4.1, so the slow mode has parameters of its own.
 The datasheet gives every parameter, the sampled noise, start-up and mode change, and the model's long records.
 
 ### The project's own rows
@@ -122,7 +123,7 @@ the rails. The figures are from the same sign-off run, with the extracted core.
 | overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 1.13 | 0.30 | 1.10 | met |
 | overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 106.4 | 104.8 | 108.3 | missed, pending |
 | overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 119.0 | 113.8 | 121.3 | missed, pending |
-| model_settle_slow: model against transistors, slow mode | at most 10 % | 1.41 | 2.77 | 0.48 | met |
+| model_settle_slow: model against transistors, slow mode | at most 10 % | 3.50 | 5.25 | 1.41 | met |
 
 The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside
 the feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a

@@ -89,9 +89,61 @@ and greatest figure over the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, 
 The rows of the crossings run at the crossings of the ranges (for example fs_lowv_hot is fs, 1.62 V, 85 C) and have no
 typical figure. The view says what was simulated. "Whole IP, extracted core" is the whole sample-and-hold with Magic's
 extraction of the drawn `fh_core` (capacitance only) and the schematics of the other blocks. The model rows compare the
-SystemVerilog model with those transistors. Where a row gives both modes, each has its own line.
+SystemVerilog model with those transistors. Where a row gives both modes, each has its own line. The configuration
+fujara_hold holds the specification's rows and the project's own, fh_core the drawn core's own sign-off, and crossings
+the rows kept from the crossings of the ranges. Every bench runs at
+reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.72 % of its limit, nor a figure of the
+noise, start-up, mode-change and timing benches by more than 0.38 % (doc/tolerance.rst).
 
 <!-- rows: begin -->
+Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of revision e8f4c59.
+
+| Configuration | Row | Limit | Mode | Min | Typ (tt) | Max | Worst at | View | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| fujara_hold | settle_fast | at most 40 ns | fast | 34.0 | 34.0 | 35.4 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | settle_slow | at most 160 ns | slow | 91.5 | 92.3 | 93.1 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | pm_hold | at least 60 deg | fast | 66.9 | 67.6 | 69.1 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | pm_hold | at least 60 deg | slow | 66.3 | 67.7 | 68.3 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | gain | at least 66 dB | fast | 72.5 | 76.8 | 77.9 | ff_hot vout=0.5 | fh_core alone, extracted | met |
+| fujara_hold | gain | at least 66 dB | slow | 74.5 | 77.3 | 77.8 | ff_hot vout=0.5 | fh_core alone, extracted | met |
+| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0422 | 0.209 | 0.432 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0423 | 0.216 | 0.434 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | sfdr_fast | at least 60 dB |  | 79.0 | 84.9 | 88.9 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | supply_fast | at most 0.9 mA | fast | 0.470 | 0.470 | 0.470 | tt | whole IP, extracted core | met |
+| fujara_hold | supply_slow | at most 0.15 mA | slow | 0.127 | 0.127 | 0.127 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | sfdr_typical | at least 66 dB |  | 84.9 | 84.9 | 84.9 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | model_settle | at most 10 % |  | 1.23 | 4.13 | 4.63 | ss_cold | model against the whole IP, extracted core | met |
+| fujara_hold | function_typical | at most 8 mV | fast | 1.19 | 1.19 | 1.19 | tt | whole IP, extracted core | met |
+| fujara_hold | function_typical | at most 8 mV | slow | 1.22 | 1.22 | 1.22 | tt | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | fast | 0.307 | 1.19 | 1.19 | tt | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | slow | 0.363 | 1.22 | 1.22 | tt | whole IP, extracted core | met |
+| fujara_hold | pm_sample | at least 60 deg | fast | 64.4 | 65.6 | 66.2 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | pm_sample | at least 60 deg | slow | 65.2 | 67.0 | 67.6 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | stress | at most 100 % | fast | 101.7 | 102.4 | 102.8 | ss_cold | whole IP, extracted core | missed, pending |
+| fujara_hold | model_settle_slow | at most 10 % |  | 1.41 | 3.50 | 5.25 | ss_cold | model against the whole IP, extracted core | met |
+| fujara_hold | sampler_stress | at most 100 % | fast | 101.6 | 101.7 | 101.7 | tt | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.257 | 1.11 | 1.11 | tt | whole IP, extracted core | met |
+| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.301 | 1.13 | 1.13 | tt | whole IP, extracted core | met |
+| fujara_hold | overrange_stress | at most 100 % | fast | 104.1 | 106.0 | 108.3 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_stress | at most 100 % | slow | 104.8 | 106.4 | 106.4 | tt | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 113.8 | 118.7 | 121.3 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 113.8 | 119.0 | 121.3 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | clock_delay | at most 2 ns |  | 0.940 | 1.19 | 1.71 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | clock_p1e_lead | at least 0.3 ns |  | 0.364 | 0.486 | 0.743 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.865 | 1.10 | 1.57 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_gap_min | at least 0.3 ns |  | 0.417 | 0.518 | 0.740 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_gap_max | at most 2 ns |  | 0.616 | 0.778 | 1.12 | ss_cold | whole IP, extracted core | met |
+| fh_core | gain | at least 66 dB | fast | 72.5 | 76.8 | 77.9 | ff_hot vout=0.5 | fh_core alone, extracted | met |
+| fh_core | gain | at least 66 dB | slow | 74.5 | 77.3 | 77.8 | ff_hot vout=0.5 | fh_core alone, extracted | met |
+| crossings | gain | at least 66 dB | fast | 67.2 |  | 75.9 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | gain | at least 66 dB | slow | 72.1 |  | 76.8 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | gain_headroom | at least 72 dB | fast | 67.2 |  | 72.1 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | missed, pending |
+| crossings | gain_headroom | at least 72 dB | slow | 72.1 |  | 75.1 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | pm_hold | at least 60 deg | fast | 68.2 |  | 68.5 | ff_lowv_hot | whole IP, extracted core | met |
+| crossings | pm_hold | at least 60 deg | slow | 67.6 |  | 67.7 | ff_lowv_hot | whole IP, extracted core | met |
+| crossings | clock_p1e_lead | at least 0.3 ns |  | 0.338 |  | 0.338 | ff_highv_cold | whole IP, extracted core | met |
+| crossings | clock_gap_min | at least 0.3 ns |  | 0.348 |  | 0.348 | ff_highv_cold | whole IP, extracted core | met |
+| crossings | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.736 |  | 0.736 | ff_highv_cold | whole IP, extracted core | met |
 <!-- rows: end -->
 
 ![Hold-phase loop gain at tt in fast mode](plots/loop_hold_tt_fast.png)
@@ -105,6 +157,16 @@ open with their recorded attempts (see Open items).
 ## Sampled noise
 
 <!-- noise: begin -->
+Typed out by records/datasheet_tables.py from `make noise` at revision d3f7bee, whose noise, start-up and mode-change benches and circuits e8f4c59 keeps, extracted core.
+
+| Corner | Mode | Sample phase | Hold phase | Total | Amplifier, weighted | Other sources |
+|---|---|---|---|---|---|---|
+| tt | fast | 337 | 349 | 485 | 478 | 82 |
+| tt | slow | 294 | 283 | 408 | 401 | 73 |
+| ss_cold | fast | 262 | 260 | 369 | 363 | 70 |
+| ss_cold | slow | 228 | 220 | 317 | 311 | 59 |
+| ff_hot | fast | 419 | 425 | 597 | 589 | 96 |
+| ff_hot | slow | 359 | 339 | 494 | 486 | 86 |
 <!-- noise: end -->
 
 The figures are uV rms at `vout`, held at 0.9 V, as your ADC samples it. For comparison, kT/C of 1 pF is 64 uV rms.
@@ -128,6 +190,16 @@ times the plan's 150 to 190 uV budget, which is a goal of the design, not a limi
 ## Start-up
 
 <!-- startup: begin -->
+Typed out by records/datasheet_tables.py from `make startup` at revision d3f7bee, whose noise, start-up and mode-change benches and circuits e8f4c59 keeps, extracted core.
+
+| Corner | Mode | Start-up | Samples | `vout` peak before the first hold |
+|---|---|---|---|---|
+| tt | fast | 97.8 ns | 1 | 0.86 V |
+| tt | slow | 397.8 ns | 1 | 0.85 V |
+| ss_cold | fast | 97.8 ns | 1 | 0.95 V |
+| ss_cold | slow | 397.8 ns | 1 | 0.95 V |
+| ff_hot | fast | 97.8 ns | 1 | 0.77 V |
+| ff_hot | slow | 397.8 ns | 1 | 0.79 V |
 <!-- startup: end -->
 
 Start-up is the time from `vdd` within 1 % of its final level to the ADC opening that ends the first sample held within
@@ -140,6 +212,13 @@ must stay open until the first hold.
 ## Mode change
 
 <!-- mode: begin -->
+Typed out by records/datasheet_tables.py from `make mode_change` at revision d3f7bee, whose noise, start-up and mode-change benches and circuits e8f4c59 keeps, extracted core.
+
+| Corner | Fast to slow | Slow to fast |
+|---|---|---|
+| tt | 1 (first error 1.22 mV) | 1 (first error 1.14 mV) |
+| ss_cold | 1 (first error 0.36 mV) | 1 (first error 0.26 mV) |
+| ff_hot | 1 (first error 1.09 mV) | 1 (first error 1.16 mV) |
 <!-- mode: end -->
 
 Each count is the number of samples from a change of `slow` until every held sample is within 8 mV of its input again,
@@ -192,10 +271,25 @@ block runs of `fh_core`: A0 at 1 Hz and GBW as the gain times the frequency at 1
 hold load, the offset with the output at `vref`, and beta from an AC divider of Cs on the amplifier's input
 (benches/model_amp.sp), and the slew rate from a step of 0.5 V each way at the input of the balanced core, timed
 through the middle of the output range (benches/model_slew.sp). The model takes the rising slew rate, because the
-timed step rises. The hold delay comes from the
-clock bench. It then runs the transistor settle deck and the model on the same schedule and compares their settling.
+timed step rises. The hold delay comes from the clock bench. The bench then runs the transistor settle deck and the
+model on the same schedule and compares their settling. At these corners the model settles 1.2 to 5.3 % later than
+the transistors.
 
 <!-- model: begin -->
+Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision e8f4c59.
+
+| Parameter | tt fast | ss_cold fast | ff_hot fast | tt slow | ss_cold slow | ff_hot slow |
+|---|---|---|---|---|---|---|
+| GBW (MHz) | 40.4 | 41.0 | 39.7 | 16.4 | 17.3 | 16.5 |
+| SR, rising (V/us) | 67.0 | 58.3 | 70.5 | 16.8 | 14.3 | 19.0 |
+| SR, falling (V/us) | 86.0 | 45.5 | 97.8 | 20.4 | 17.0 | 23.9 |
+| A0 (dB) | 76.8 | 77.9 | 74.6 | 77.3 | 77.8 | 76.0 |
+| Offset (mV) | -0.608 | -0.288 | -0.984 | -0.362 | -0.203 | -0.551 |
+| beta | 0.829 | 0.833 | 0.814 | 0.853 | 0.874 | 0.836 |
+| Settling, transistors (ns) | 34.0 | 34.6 | 35.4 | 92.3 | 93.1 | 91.5 |
+| Settling, model (ns) | 35.4 | 36.2 | 35.8 | 95.6 | 97.9 | 92.8 |
+| Hold delay (ns) | 1.19 | 1.71 | 0.940 | 1.19 | 1.71 | 0.940 |
+| Settling error, model against transistors (%) | 4.13 | 4.63 | 1.23 | 3.50 | 5.25 | 1.41 |
 <!-- model: end -->
 
 The model takes beta from the fast mode's divider in both modes, because its capacitances are one set. In slow mode
@@ -204,6 +298,16 @@ the input pair's capacitance is lower and the transistors' beta is 0.02 to 0.04 
 ## Records by the model
 
 <!-- records: begin -->
+Typed out by records/datasheet_tables.py from `make model-records` at revision e8f4c59, with the parameters of the CI run of revision e8f4c59.
+
+| Corner | SFDR, 4096 samples | Mode | Offset | Gain error | Deviation from a line | Largest held error |
+|---|---|---|---|---|---|---|
+| tt | 97.7 dB | fast | -0.07 mV | -0.025 % | 10.8 uV | 0.18 mV |
+| tt | 97.7 dB | slow | -0.05 mV | -0.016 % | 0.0 uV | 0.11 mV |
+| ss_cold | 94.0 dB | fast | -0.07 mV | -0.023 % | 16.1 uV | 0.18 mV |
+| ss_cold | 94.0 dB | slow | -0.05 mV | -0.015 % | 0.0 uV | 0.11 mV |
+| ff_hot | 97.9 dB | fast | -0.09 mV | -0.032 % | 10.9 uV | 0.23 mV |
+| ff_hot | 97.9 dB | slow | -0.06 mV | -0.019 % | 0.0 uV | 0.14 mV |
 <!-- records: end -->
 
 ![Spectrum of the held samples at tt](plots/spectrum_tt.png)
@@ -228,7 +332,7 @@ function_typical).
 | `make noise` | The sampled noise at the three corners in both modes |
 | `make startup`, `make mode_change` | The start-up and mode-change tables |
 | `make model-records MODEL_RUNS=...` | The model's spectrum and static transfer at each corner, from the model bench's runs |
-| `python3 records/datasheet_table.py RUN` | This datasheet's tables of rows and model parameters, from a sign-off run |
+| `python3 records/datasheet_tables.py RUN REVISION` | This datasheet's generated tables, from a sign-off run and the records above |
 
 ## Open items
 
