@@ -172,7 +172,7 @@ or run that covers each finding.
        the fast mode, never sees it.
      - medium
      - The model has its own GBW, SR, A0 and offset in each mode, which the model bench takes from block runs of
-       ``fh_core`` in that mode (GBW 40.4 MHz fast and 16.4 MHz slow at tt, a ratio of 2.5, and SR 72 and 20 V/us).
+       ``fh_core`` in that mode (GBW 40.4 MHz fast and 16.4 MHz slow at tt, a ratio of 2.5, and SR 67 and 17 V/us).
        The bench prints the slow-mode error as the project's own row model_settle_slow, at most 10 %, and the
        model's testbench fails a planted slow mode that reuses the fast GBW at a quarter.
      - model bench (rows model_settle and model_settle_slow), ``make model`` (tests/test_model.py,
