@@ -65,8 +65,9 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 ![Clock phases and ADC window](plots/timing.png)
 
 The diagram is one fast period at tt, simulated on the whole IP with the extracted core (`signoff sim
-signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision d3f7bee, drawn by doc/plots/plot_timing.py). The phase timing over the corners is in
-the rows clock_delay to clock_gap_max below.
+signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision d3f7bee, drawn by doc/plots/plot_timing.py). The
+intervals below are from the CI run of revision e8f4c59 (rows clock_delay to clock_gap_max, settle_fast and
+settle_slow).
 
 | Interval | Value |
 |---|---|
@@ -242,7 +243,8 @@ both open), so keep `vin` within its range in normal use.
 | ff_hot | 0.486 mA | 0.132 mA |
 
 The current is the mean of `vdd` and `iref` over two periods, from the settle bench with the extracted core (rows
-supply_fast and supply_slow at tt; the other corners are read from the same run's logs).
+supply_fast and supply_slow at tt; the other corners are read from the settle runs' logs of the CI run of revision
+e8f4c59).
 
 ## Area
 
