@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import re
 import shutil
 import sys
 
@@ -133,3 +134,14 @@ def test_flatten_drops_the_netlists_cells(tmp_path):
     assert "X1 1 0 given" in lines and ".end" not in lines
     with pytest.raises(model_bench.BenchError):
         model_bench.flatten(tmp_path / "missing.sp", set())
+
+
+def test_divider_wire_load_matches_the_top_level():
+    print("the AC divider's top-plate wire load is the one the top level gives")
+    pattern = r"(?m)^Cw_top\s+\S+\s+\S+\s+(\S+)"
+    top = re.search(pattern, (ROOT / "circuits" / "fujara_hold.spice").read_text())
+    deck = re.search(pattern, (ROOT / "benches" / "model_amp.sp").read_text())
+    if not top or not deck:
+        pytest.fail("Cw_top is missing from circuits/fujara_hold.spice or benches/model_amp.sp")
+    print(f"  top level {top[1]}, model_amp.sp {deck[1]}")
+    assert top[1] == deck[1]
