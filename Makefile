@@ -54,14 +54,15 @@ schematic: check-generated
 	  cp build/signoff/fujara_hold.sim.$$bench/spec/values.csv build/schematic/$$bench.csv; \
 	done
 
-# Short benches at every crossing of the ranges, outside CI
+# Short benches, settling in both modes and SFDR at every crossing of the ranges, outside CI
 # A missed row makes signoff sim exit non-zero, so each bench goes on and the table marks the miss.
-CROSSING_BENCHES := gain loop_hold loop_sample clock
+CROSSING_BENCHES := gain loop_hold loop_sample clock settle sfdr
+JOBS ?= $(shell nproc)
 crossings: check-generated
 	$(PYTHON) records/gen_crossings.py
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench"; \
-	  signoff sim build/crossings/crossings_all.toml $$bench > build/crossings/$$bench.log 2>&1 || true; \
+	  signoff sim build/crossings/crossings_all.toml $$bench -j $(JOBS) > build/crossings/$$bench.log 2>&1 || true; \
 	done
 	$(PYTHON) records/crossings_table.py
 

@@ -42,10 +42,11 @@ if missing:
 def verdict(row, span):
     spec = specs[row]
     low, high = span
+    mark = "*" if spec.get("stretch") else "**"
     if "max" in spec and high > spec["max"]:
-        return f"**{high:.4g}**"
+        return f"{mark}{high:.4g}{mark}"
     if "min" in spec and low < spec["min"]:
-        return f"**{low:.4g}**"
+        return f"{mark}{low:.4g}{mark}"
     if "min" in spec and "max" in spec and low != high:
         return f"{low:.4g} to {high:.4g}"
     return f"{low:.4g}" if "min" in spec else f"{high:.4g}"
@@ -62,6 +63,7 @@ table = [".. list-table::", "   :header-rows: 1", ""]
 table.append("   * - " + header[0])
 table += [f"     - {cell}" for cell in header[1:]]
 failed = []
+short = []
 for corner in corners:
     table.append(f"   * - {corner}")
     for row in names:
@@ -69,6 +71,8 @@ for corner in corners:
             cell = verdict(row, worst[(row, corner)])
             if cell.startswith("**"):
                 failed.append(f"{row} at {corner}")
+            elif cell.startswith("*"):
+                short.append(f"{row} at {corner}")
         else:
             cell = ""
         table.append(f"     - {cell}")
@@ -79,9 +83,13 @@ revision = found[1]
 RECORD.write_text("\n".join([
     "Crossings", "=========", "",
     "Each crossing is a process corner at a supply end and a temperature end, named process, supply and",
-    "temperature (lowv is 1.62 V, highv 1.98 V, cold -40 C, hot 85 C), and tt with the passives at their high",
-    "end at -40 C and their low end at 85 C at 1.8 V. Each cell is the worst figure over the row's modes and",
-    "output levels. The benches simulate the extracted fh_core and the schematics of the other blocks, from",
-    f"``make crossings`` at revision {revision}. A figure in bold misses its row.", "", *table, "",
-    "Missed: " + (", ".join(failed) if failed else "none") + ".", ""]))
-print(f"crossings_table.py: {len(failed)} missed, recorded in {RECORD.relative_to(ROOT)}")
+    "temperature (lowv is 1.62 V, highv 1.98 V, cold -40 C, hot 85 C), tt with the passives at their high",
+    "end at -40 C and their low end at 85 C at 1.8 V, and ss and fs at 1.62 V and 85 C with the passives high,",
+    "where fast settling is slowest. Each cell is the worst figure over the row's modes and output levels. The",
+    "rows ending in _target are the design's own targets, which leave room for mismatch and extraction, and",
+    "gate nothing. The benches simulate the extracted fh_core and the schematics of the other blocks, from",
+    f"``make crossings`` at revision {revision}. A figure in bold misses its row, and one in italics misses",
+    "its target.", "", *table, "",
+    "Missed: " + (", ".join(failed) if failed else "none") + ".", "",
+    "Targets missed: " + (", ".join(short) if short else "none") + ".", ""]))
+print(f"crossings_table.py: {len(failed)} missed and {len(short)} targets missed, recorded in {RECORD.relative_to(ROOT)}")

@@ -9,6 +9,8 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TARGET = ROOT / "build" / "crossings" / "crossings_all.toml"
 SHORT_BENCHES = ("gain", "loop_hold", "loop_sample", "clock")
+LONG_BENCHES = ("settle", "sfdr")
+BENCHES = SHORT_BENCHES + LONG_BENCHES
 
 
 def toml_value(value):
@@ -42,7 +44,12 @@ for process in ("tt", "ss", "ff", "sf", "fs"):
 corners.append({"name": "tt_passives_high_cold", "process": "tt", "vdd": 1.8, "temp": -40, "res": "high", "cap": "high"})
 corners.append({"name": "tt_passives_low_hot", "process": "tt", "vdd": 1.8, "temp": 85, "res": "low", "cap": "low"})
 
-# Keep the short benches and every row that they judge
+# Add the slow end of fast settling: the constant bias current gives the least gm at the low supply and hot
+for process in ("ss", "fs"):
+    corners.append({"name": f"{process}_lowv_hot_passives_high", "process": process, "vdd": 1.62, "temp": 85,
+                    "res": "high", "cap": "high"})
+
+# Keep the benches and every row that they judge
 revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff", "layout"],
                          cwd=ROOT, capture_output=True, text=True).stdout.strip()
@@ -56,9 +63,9 @@ text += [f"{key} = {toml_value(value)}" for key, value in own["spice"].items()]
 text.append("")
 text += [table("corner", corner) for corner in corners]
 text += [table("cell", cell) for cell in own["cell"]]
-text += [table("bench", bench) for bench in own["bench"] if bench["name"] in SHORT_BENCHES]
+text += [table("bench", bench) for bench in own["bench"] if bench["name"] in BENCHES]
 for row in limits["spec"] + own["spec"]:
-    if row["figure"].split(".")[0] not in SHORT_BENCHES or row.get("corners"):
+    if row["figure"].split(".")[0] not in BENCHES or row.get("corners"):
         continue
     row = {key: value for key, value in row.items() if key not in ("out_of_reach",)}
     text.append(table("spec", row))
@@ -69,8 +76,21 @@ text.append(table("spec", {
     "about": "Open-loop gain with the output at 1.3 V, low supply, hot",
     "figure": "gain.gain_db", "min": 72, "unit": "dB",
     "at": {"slow": [0, 1], "vout": 1.3}, "cell": "fh_core",
-    "corners": ["ss_lowv_hot", "ff_lowv_hot", "fs_lowv_hot"],
+    "corners": ["ss_lowv_hot", "ff_lowv_hot", "fs_lowv_hot", "ss_lowv_hot_passives_high", "fs_lowv_hot_passives_high"],
     "reason": "the budget line of the output stage, at the low supply and 85 C"}))
+
+# Hold settling and the loop margins to the design's targets, which leave room for mismatch and extraction
+targets = (
+    ("settle_fast_target", "Fast mode: settling, the design's target", "settle.settle_ns", "max", 36, "ns", {"slow": 0}),
+    ("settle_slow_target", "Slow mode: settling, the design's target", "settle.settle_ns", "max", 144, "ns", {"slow": 1}),
+    ("pm_hold_target", "Hold-phase loop margin, the design's target", "loop_hold.pm_deg", "min", 63, "deg",
+     {"slow": [0, 1]}),
+    ("pm_sample_target", "Sample-phase loop margin, the design's target", "loop_sample.pm_deg", "min", 63, "deg",
+     {"slow": [0, 1]}),
+)
+for name, about, figure, bound, limit, unit, at in targets:
+    text.append(table("spec", {"name": name, "about": about, "figure": figure, bound: limit, "unit": unit,
+                               "at": at, "cell": "fh_core", "stretch": True}))
 
 TARGET.parent.mkdir(parents=True, exist_ok=True)
 TARGET.write_text("\n".join(text))
