@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings schematic model noise \
-	startup mode_change model-records
+	startup mode_change model-records mim-check
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -26,6 +26,15 @@ extract: layout
 	sed '/^extracted = /d' signoff/fh_core.toml > build/extracted/fh_core_magic.toml
 	signoff extract build/extracted/fh_core_magic.toml fh_core
 	$(PYTHON) layout/merge_fingers.py
+
+# Extract the Miller capacitor alone, to show what Magic puts between its plates beside the kit's device
+MIM_SIZE = $(shell sed -n 's/^XCC .*W=\([0-9.]*\) L=\([0-9.]*\).*/\1 \2/p' circuits/fh_amp.spice)
+mim-check:
+	@test -n "$(MIM_SIZE)" || { echo "mim-check: no XCC size in circuits/fh_amp.spice"; exit 1; }
+	mkdir -p build
+	MIM_W=$(word 1,$(MIM_SIZE)) MIM_L=$(word 2,$(MIM_SIZE)) magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mim_alone.tcl > build/mim.log 2>&1
+	$(PYTHON) layout/mim_coupling.py
 
 # Check that every generated file matches its generator
 check-generated:

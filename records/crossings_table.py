@@ -70,12 +70,26 @@ for corner in corners:
         if (row, corner) in worst:
             cell = verdict(row, worst[(row, corner)])
             if cell.startswith("**"):
-                failed.append(f"{row} at {corner}")
+                failed.append((row, corner))
             elif cell.startswith("*"):
-                short.append(f"{row} at {corner}")
+                short.append((row, corner))
         else:
             cell = ""
         table.append(f"     - {cell}")
+
+
+def grouped(misses):
+    """One phrase a row: the crossings where it misses, or every crossing."""
+    by_row = {}
+    for row, corner in misses:
+        by_row.setdefault(row, []).append(corner)
+    phrases = []
+    for row, where in by_row.items():
+        applies = specs[row].get("corners", corners)
+        phrases.append(f"{row} at every crossing" if len(where) == len(applies) else f"{row} at {', '.join(where)}")
+    return "; ".join(phrases) if phrases else "none"
+
+
 found = re.search(r"^# revision: (.+)$", CONFIG.read_text(), re.M)
 if not found:
     sys.exit(f"crossings_table.py: {CONFIG} names no revision")
@@ -90,6 +104,6 @@ RECORD.write_text("\n".join([
     "gate nothing. The benches simulate the extracted fh_core and the schematics of the other blocks, from",
     f"``make crossings`` at revision {revision}. A figure in bold misses its row, and one in italics misses",
     "its target.", "", *table, "",
-    "Missed: " + (", ".join(failed) if failed else "none") + ".", "",
-    "Targets missed: " + (", ".join(short) if short else "none") + ".", ""]))
+    "Missed: " + grouped(failed) + ".", "",
+    "Targets missed: " + grouped(short) + ".", ""]))
 print(f"crossings_table.py: {len(failed)} missed and {len(short)} targets missed, recorded in {RECORD.relative_to(ROOT)}")
