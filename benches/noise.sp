@@ -151,11 +151,11 @@ foreach phase_value 1 0
 
   * integrate far above every pole; the post script checks the last decade
   if $phase_value eq 1
-    noise v(adc) vlevel dec 20 100 1e15 1
+    noise v(adc) vlevel dec 20 100 1e16 1
   else
     let sensor_gain = -1/$beta_value
     alter @etop[gain] = $&sensor_gain
-    noise v(sensed) vlevel dec 20 100 1e15 1
+    noise v(sensed) vlevel dec 20 100 1e16 1
   end
   setplot previous
   write $raw_file

@@ -7,6 +7,6 @@ Nearly all of it is the amplifier's own thermal noise, sampled twice. At tt in f
 the NMOS mirror load (XM3, XM4), whose gm of about 380 uS is twice that of the input pair, 14 % from the ``iref`` diode
 through the unfiltered ``vbp`` into XM5 and XM6, and 12 % from the input pair.
 
-The cure is in ``fh_core``: a longer mirror load at a lower gm/Id, so that its gm falls well below gm1, and a filter
-capacitor on ``vbp``. Both change the drawn core and its margins at every corner, so neither is made yet, and the
-datasheet gives the estimate as it stands.
+The resized core has a degenerated mirror load (doc/failures/core-mirror-degeneration.rst), a filter capacitor on
+``iref`` (doc/failures/core-bias-filter.rst), a wider input pair at more current and a larger Cc. Its figures are in
+the datasheet and the pending list, against the design's target of 300 uV rms at tt in fast mode.
