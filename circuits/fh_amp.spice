@@ -25,5 +25,5 @@ XM7 out stage1 vss vss sky130_fd_pr__nfet_01v8 L=0.6 W=250 nf=50 ad=36.25 as=37.
 * Miller branch
 * The MIM top plate is the first terminal. The bottom plate goes on out, so its substrate capacitance loads the driven node and not stage1.
 XRZ stage1 miller vss sky130_fd_pr__res_high_po_2p85 L=4.9 $ 700 Ohm, above 1/gm7 in fast mode, so the right-half-plane zero moves into the left half-plane and buys 3 to 4 deg of margin (Design procedure for a two-stage operational amplifier, Important relations); 620 to 820 Ohm over the passive corners
-XCC miller out sky130_fd_pr__cap_mim_m3_1 W=19.8 L=19.8 $ 0.80 pF, above 0.22 of the 1.5 pF load (Design procedure for a two-stage operational amplifier, Calculation of initial values); 0.68 pF settled faster at fs_hot but left 62.8 deg in the sample loop at ff_hot, and 0.84 pF cost 3 ns there
+XCC miller out sky130_fd_pr__cap_mim_m3_1 W=20.3 L=20.3 $ 0.84 pF, above 0.22 of the 1.5 pF load (Design procedure for a two-stage operational amplifier, Calculation of initial values); 0.80 pF settled 3 ns faster at fs_hot but kept only 62.1 deg in the sample loop at ff_hot once the plate coupling that Magic adds was taken off (doc/failures/core-miller-plate-coupling.rst)
 .ends

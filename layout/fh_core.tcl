@@ -310,7 +310,7 @@ device INV_P $pfet 2 0.15 1 $x_inv $y_inv_p
 set x_rz [expr {$x_cap - 10.83 - 2.6}]
 set y_rz 15.6
 place RZ sky130_fd_pr__res_high_po_2p85 $x_rz $y_rz {w 2.85 l 4.9 guard 0}
-place CC sky130_fd_pr__cap_mim_m3_1 $x_cap $y_cap {w 19.8 l 19.8}
+place CC sky130_fd_pr__cap_mim_m3_1 $x_cap $y_cap {w 20.3 l 20.3}
 
 # Read the capacitor's width back, so that its wiring follows the drawn size
 # The generator centres the bottom plate, w + 1.86 um wide, on the origin and starts the top plate's metal4

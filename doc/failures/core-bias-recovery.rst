@@ -1,7 +1,7 @@
 Bias recovery tail on the step up
 =================================
 
-With the pair at 40 uA a side, Cc at 0.80 pF and the nulling resistor in place, the schematic settled in 29.7 ns at
+With the pair at 40 uA a side, Cc at 0.80 pF (a first choice) and the nulling resistor in place, the schematic settled in 29.7 ns at
 fs_hot but in 34.7 ns at fs, 1.62 V, 85 C with nominal passives. The step up crossed its final value near 26 ns,
 overshot by about 1 mV and then decayed with about 7 ns, so the last exit of the 0.8 mV band came late. ``vbp``
 moved by 3 mV during the step and decayed at the same rate. Every output step couples into ``vbp`` through the
