@@ -87,7 +87,7 @@ model:
 
 # Estimate the sampled output noise at every corner in both modes, for the datasheet
 # Each run goes on past a failed one, and the table marks the failure and makes the target fail.
-NOISE_CORNERS := tt ss_cold ff_hot
+NOISE_CORNERS := tt ss_cold ff_hot fs_hot
 noise: check-generated
 	rm -rf build/noise
 	mkdir -p build/noise
@@ -103,7 +103,7 @@ noise: check-generated
 
 # Corners of the start-up and mode-change tables
 # Each run keeps its own log with its exit status, because the next run empties the bench's folder, and the table marks a failed run.
-TRANSIENT_CORNERS := tt ss_cold ff_hot
+TRANSIENT_CORNERS := tt ss_cold ff_hot fs_hot
 
 # Run the start-up bench at every corner in both modes and tabulate it
 startup: check-generated

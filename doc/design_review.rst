@@ -5,8 +5,11 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
 changed the plan, and none eased a limit of the specification. A second reading of the plan and the specification
 added R11 and R12. The first circuit was then read as netlists and waveforms and run at crossings of the ranges, at a
 tighter simulator tolerance and with inputs outside the range (R13 to R17), and the revised plan was read once more
-(R18 to R22). R20 and R22 concern the model and the sampled noise and came with them. The last column names the test
-or run that covers each finding.
+(R18 to R22). R20 and R22 concern the model and the sampled noise and came with them. The drawn core, the model and
+the datasheet were then run at crossings of the ranges, under mismatch, against an independent noise estimate and
+with supplies and inputs that a system can apply by mistake (R23 to R33). R23 to R27 and R33 came with the resized
+and redrawn core. R28 to R32 concern the model, the switches and power-up, are not repaired yet and are not in this
+table. The last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +197,53 @@ or run that covers each finding.
        datasheet states the method. The estimate is 317 to 597 uV rms, above the plan's 150 to 190 uV budget
        (doc/failures/noise-above-budget.rst).
      - noise bench (``make noise``, tests/test_noise.py), datasheet
+   * - R23
+     - Fast settling missed 40 ns at the slow, hot, low-supply end on the extracted core: 43.8 ns at fs, 1.62 V,
+       85 C with the passives high, 41.9 ns with nominal passives. The three sign-off corners never reached that end,
+       and the crossings ran only the short benches.
+     - high
+     - A fourth locked corner, fs_hot. The settle bench in both modes and the sfdr bench run at every crossing, with
+       ss and fs at 1.62 V, 85 C with the passives high. ``fh_core`` is resized: the pair at 40 uA a side, 80 uA of
+       tail, Cc 0.84 pF behind a 700 Ohm nulling resistor, and the bias diode at twice the unit current, which ends
+       the slow tail from the output step on ``vbp`` (doc/attempts/settle_fast.rst). The extracted core settles in
+       31.9 ns at fs_hot.
+     - settle bench at fs_hot in CI (row settle_fast); ``make crossings``, recorded in doc/crossings.rst;
+       signoff/crossings.toml (rows settle_fast at every crossing and settle_fast_mismatch, ten fixed-seed samples
+       within 36 ns at the slowest crossing)
+   * - R24
+     - The sampled noise was 485 uV rms at tt in fast mode, about 0.6 of the 0.8 mV band. The NMOS mirror load gave
+       58 % of the power and the bias through the unfiltered ``vbp`` 19 %.
+     - medium
+     - The mirror load is 30/0.6 over 0.85 kOhm poly resistors, ``iref`` has a 4.2 pF gate capacitor before the
+       mirror, and Cc and gm1 are larger. The project's own row holds the noise to 300 uV at tt in fast mode. It is
+       missed, and stands in signoff/pending with seven recorded attempts and the reason it is out of reach within
+       the slow mode's supply target (doc/attempts/noise.rst).
+     - noise bench at tt in CI (row noise); ``make noise``, in the datasheet
+   * - R25
+     - Magic's extraction puts about 32 fF between the plates of Cc beside the kit's own model of it, so the
+       extracted benches simulate Cc about 4 % large and the loop margins about 1 deg high.
+     - medium
+     - The capacitor extracted alone carries 36.9 fF between its plates at 20.3 um, about what bare metal3 and
+       metal4 plates of its size give (34.6 fF), so it is counted twice. The sample loop at ff_hot reads 64.58 deg
+       as extracted and 63.38 deg without it. A tool item in signoff/pending gives both, and Cc was raised from 0.80
+       to 0.84 pF so that the margin without the coupling still meets the design's 63 deg (doc/layout.rst).
+     - ``make mim-check`` (tests/test_mim_coupling.py), records/plate_coupling.py at ff_hot
+   * - R26
+     - XM6's 350 uA reached ``out`` through single vias, and ``out`` ran from XM6 to XM7 through the MIM bottom plate.
+     - medium
+     - Every via of ``out``, ``vdd`` and ``vss`` has at least two cuts, and ``out`` runs from XM6 to XM7 on metal,
+       with the capacitor's bottom plate on a branch (doc/layout.rst).
+     - layout script; DRC and LVS in signoff/fh_core.toml; the planted fault tests/faults/layout_out_via.patch
+   * - R27
+     - Metal3 crossed the input pair's gates unevenly, 9.6 um2 over XM1 against 6.6 um2 over XM2.
+     - low
+     - Both devices carry 9.6 um2 of metal2 and no other metal (doc/layout.rst).
+     - layout script; offset row in CI
+   * - R33
+     - The ``out`` strap ran over the PMOS gate bar and coupled 24 fF into ``vbp``, so every output step kicked the
+       bias of XM5 and XM6, and the step up at fs_hot decayed with about 8.5 ns instead of the loop's 5.9 ns.
+     - high
+     - ``out`` stays off the gate bar and ``vbp``, and ``vbp`` has 1 pF to ``vdd`` (XMF). About 19 fF of the
+       remaining 20.6 fF lie inside XM6. The bias diode at twice the unit current halves ``vbp``'s recovery, and the
+       drawing now costs 0.02 ns at fs_hot (doc/layout.rst, doc/failures/core-bias-recovery.rst).
+     - settle bench at fs_hot with ``fh_core`` as its schematic and extracted, side by side in doc/layout.rst

@@ -16,7 +16,7 @@ import transient_table  # noqa: E402
 
 DATASHEET = ROOT / "doc" / "datasheet.md"
 CONFIGS = ["fujara_hold", "fh_core", "crossings"]
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 
 # What each bench simulates
 VIEWS = {"gain": "fh_core alone, extracted", "model": "model against the whole IP, extracted core"}
@@ -114,7 +114,7 @@ def model_table(folder):
             raise TableError(f"{log} is missing")
         figures[corner] = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}
     lines = ["| Parameter | " + " | ".join(f"{corner} {mode}" for mode in ("fast", "slow") for corner in CORNERS) + " |",
-             "|---|" + "---|" * 6]
+             "|---|" + "---|" * (2 * len(CORNERS))]
     for name, title in MODEL_FIGURES + [("hold_delay_ns", "Hold delay (ns)")]:
         cells = []
         for mode in ("fast", "slow"):

@@ -9,7 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGS = ROOT / "build" / "noise"
 TABLE = LOGS / "table.md"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
 MODES = ((0, "fast, 10 MS/s"), (1, "slow, 2.5 MS/s"))
 COLUMNS = (
     ("noise_sample_uv", "Sample (uV)"),
