@@ -132,7 +132,7 @@ model-records:
 	$(PYTHON) records/model_records.py $(MODEL_RUNS)
 
 # Measurement tests, the layout, the whole sign-off, then what is still open
-test: check-generated model extract
+test: check-generated model extract mim-check
 	$(PYTHON) -m pytest -v tests
 	signoff run signoff/fh_core.toml
 	signoff run $(CONFIG)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import gen_settle  # noqa: E402
 
 MODES = {"fast": 0, "slow": 1}
-AMP_FIGURES = ["a0_db", "gbw_mhz", "beta", "offset_mv"]
+AMP_FIGURES = ["a0_db", "gbw_mhz", "beta", "offset_mv", "bw_closed_mhz"]
 SLEW_FIGURES = ["sr_up_v_per_us", "sr_down_v_per_us"]
 CLOCK_FIGURES = ["p2_delay_ns"]
 SETTLE_FIGURES = ["settle_up_ns", "settle_down_ns", "settle_ns"]
@@ -221,7 +221,9 @@ def model_params(amp, delay_ns, vref):
     params = {"VREF_V": vref, "HOLD_DELAY_NS": delay_ns}
     for mode, figures in amp.items():
         tag = mode.upper()
-        params[f"GBW_{tag}_HZ"] = figures["gbw_mhz"] * 1e6
+        # The model's hold is one pole at BETA * GBW, so GBW is the closed hold loop's -3 dB bandwidth over beta. With
+        # the phase margin near 70 degrees the closed loop is faster than the open loop's mid-band GBW times beta.
+        params[f"GBW_{tag}_HZ"] = figures["bw_closed_mhz"] * 1e6 / amp["fast"]["beta"]
         # The timed step rises, so its slew is the rising one.
         params[f"SR_{tag}_V_PER_US"] = figures["sr_up_v_per_us"]
         params[f"A0_{tag}_DB"] = figures["a0_db"]
@@ -263,6 +265,7 @@ def main():
     for mode in MODES:
         print(f"a0_{mode}_db = {amp[mode]['a0_db']:.6g}")
         print(f"gbw_{mode}_mhz = {amp[mode]['gbw_mhz']:.6g}")
+        print(f"bw_closed_{mode}_mhz = {amp[mode]['bw_closed_mhz']:.6g}")
         print(f"sr_up_{mode}_v_per_us = {amp[mode]['sr_up_v_per_us']:.6g}")
         print(f"sr_down_{mode}_v_per_us = {amp[mode]['sr_down_v_per_us']:.6g}")
         print(f"offset_{mode}_mv = {amp[mode]['offset_mv']:.6g}")

@@ -23,9 +23,11 @@ set stop = "$&stop"
 set fall_from = "$&fall_from"
 
 * time the slew over 0.2 V of the output range in each direction
+* The hold's step up slews from vref at 0.6 V, so the rise is timed from 0.7 to 0.9 V; higher up, XM6 runs short of
+* drain-source voltage at 1.62 V and the rate falls by a fifth before the linear part takes over.
 tran 0.05n $stop
-meas tran up_low when v(out)=1.0 rise=1
-meas tran up_high when v(out)=1.2 rise=1
+meas tran up_low when v(out)=0.7 rise=1
+meas tran up_high when v(out)=0.9 rise=1
 meas tran down_high when v(out)=1.0 fall=1 from=$fall_from
 meas tran down_low when v(out)=0.8 fall=1 from=$fall_from
 let sr_up_v_per_us = 0.2/(up_high - up_low)*1e-6

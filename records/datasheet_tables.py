@@ -23,7 +23,8 @@ VIEWS = {"gain": "fh_core alone, extracted", "model": "model against the whole I
 WHOLE = "whole IP, extracted core"
 
 # Model parameters, as the model bench prints them
-MODEL_FIGURES = [("gbw_{mode}_mhz", "GBW (MHz)"), ("sr_up_{mode}_v_per_us", "SR, rising (V/us)"),
+MODEL_FIGURES = [("gbw_{mode}_mhz", "GBW at 1 MHz (MHz)"), ("bw_closed_{mode}_mhz", "Closed hold loop, -3 dB (MHz)"),
+                 ("sr_up_{mode}_v_per_us", "SR, rising (V/us)"),
                  ("sr_down_{mode}_v_per_us", "SR, falling (V/us)"), ("a0_{mode}_db", "A0 (dB)"),
                  ("offset_{mode}_mv", "Offset (mV)"), ("beta_{mode}", "beta"),
                  ("transistor_{mode}_ns", "Settling, transistors (ns)"), ("model_{mode}_ns", "Settling, model (ns)")]

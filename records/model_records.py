@@ -37,12 +37,14 @@ def printed_figures(log):
 def parameters(figures, vref):
     """Model parameters from a corner's printed figures, as the model bench sets them."""
     needed = [f"{name}_{mode}_{unit}" for mode in model_bench.MODES
-              for name, unit in (("a0", "db"), ("gbw", "mhz"), ("sr_up", "v_per_us"), ("offset", "mv"))]
+              for name, unit in (("a0", "db"), ("gbw", "mhz"), ("bw_closed", "mhz"), ("sr_up", "v_per_us"),
+                                 ("offset", "mv"))]
     needed += ["beta_fast", "hold_delay_ns"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise model_bench.BenchError(f"the model bench printed no {', '.join(missing)}")
-    amp = {mode: {"gbw_mhz": figures[f"gbw_{mode}_mhz"], "sr_up_v_per_us": figures[f"sr_up_{mode}_v_per_us"],
+    amp = {mode: {"gbw_mhz": figures[f"gbw_{mode}_mhz"], "bw_closed_mhz": figures[f"bw_closed_{mode}_mhz"],
+                  "sr_up_v_per_us": figures[f"sr_up_{mode}_v_per_us"],
                   "a0_db": figures[f"a0_{mode}_db"], "offset_mv": figures[f"offset_{mode}_mv"],
                   "beta": figures["beta_fast"]}
            for mode in model_bench.MODES}

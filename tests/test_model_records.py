@@ -11,15 +11,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
 import model_records  # noqa: E402
 
-FIGURES = {"a0_fast_db": 76.8, "gbw_fast_mhz": 40.4, "sr_up_fast_v_per_us": 72.3, "offset_fast_mv": -0.6,
-           "a0_slow_db": 77.3, "gbw_slow_mhz": 16.4, "sr_up_slow_v_per_us": 19.9, "offset_slow_mv": -0.4,
+FIGURES = {"a0_fast_db": 76.8, "gbw_fast_mhz": 40.4, "bw_closed_fast_mhz": 40.0, "sr_up_fast_v_per_us": 72.3,
+           "offset_fast_mv": -0.6, "a0_slow_db": 77.3, "gbw_slow_mhz": 16.4, "bw_closed_slow_mhz": 16.0,
+           "sr_up_slow_v_per_us": 19.9, "offset_slow_mv": -0.4,
            "beta_fast": 0.8, "hold_delay_ns": 1.2}
 
 
 def test_parameters_from_the_printed_figures():
-    print("the model bench's printed figures become the model's parameters")
+    print("the model bench's printed figures become the model's parameters; GBW is the closed loop's bandwidth over beta")
     params = model_records.parameters(FIGURES, 0.6)
-    assert params["GBW_FAST_HZ"] == pytest.approx(40.4e6) and params["GBW_SLOW_HZ"] == pytest.approx(16.4e6)
+    assert params["GBW_FAST_HZ"] == pytest.approx(50e6) and params["GBW_SLOW_HZ"] == pytest.approx(20e6)
     assert params["SR_SLOW_V_PER_US"] == pytest.approx(19.9) and params["OFFSET_FAST_V"] == pytest.approx(-0.6e-3)
     assert params["CS_F"] / (params["CS_F"] + params["CIN_F"] + params["CPAR_F"]) == pytest.approx(0.8)
 
@@ -27,7 +28,7 @@ def test_parameters_from_the_printed_figures():
 def test_missing_figure_fails():
     print("a log without a parameter fails")
     figures = dict(FIGURES)
-    del figures["gbw_slow_mhz"]
+    del figures["bw_closed_slow_mhz"]
     with pytest.raises(model_bench.BenchError):
         model_records.parameters(figures, 0.6)
 
