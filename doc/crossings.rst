@@ -7,7 +7,7 @@ end at -40 C and their low end at 85 C at 1.8 V, and ss and fs at 1.62 V and 85 
 where fast settling is slowest. Each cell is the worst figure over the row's modes and output levels. The
 rows ending in _target are the design's own targets, which leave room for mismatch and extraction, and
 gate nothing. The benches simulate the extracted fh_core and the schematics of the other blocks, from
-``make crossings`` at revision 6fef370. A figure in bold misses its row, and one in italics misses
+``make crossings`` at revision c59e183. A figure in bold misses its row, and one in italics misses
 its target.
 
 .. list-table::
@@ -34,486 +34,486 @@ its target.
      - pm_hold_target (min 63)
      - pm_sample_target (min 63)
    * - tt_lowv_cold
-     - 32.35
-     - 87.65
-     - 67.21
-     - 75.1
-     - 83.18
-     - 0.502
-     - 64.65
-     - **103.2**
-     - **101.6**
-     - 1.458
-     - 0.6199
+     - 24.32
+     - 70.24
+     - 68.34
+     - 76.78
+     - 83.22
+     - 0.336
+     - 67.3
+     - **101**
+     - **102**
+     - 1.459
+     - 0.6204
      - 1.356
-     - 0.6419
-     - 0.9586
+     - 0.6418
+     - 0.9587
      - 
-     - 32.35
-     - 87.65
-     - 67.21
-     - 64.65
+     - 24.32
+     - 70.24
+     - 68.34
+     - 67.3
    * - tt_lowv_hot
-     - 38.29
-     - 100.4
-     - 67.06
-     - 71.36
-     - 79.54
-     - 0.551
-     - 65.24
-     - **102.5**
-     - **101.4**
-     - 1.496
-     - 0.6019
-     - 1.419
-     - 0.67
-     - 0.9909
-     - 
-     - *38.29*
-     - 100.4
-     - 67.06
-     - 65.24
-   * - tt_highv_cold
-     - 29.75
-     - 82.63
-     - 67.06
-     - 76.39
-     - 88.37
-     - 2.047
-     - 65.25
-     - **102.5**
-     - **101.9**
-     - 0.9255
-     - 0.3868
-     - 0.825
-     - 0.3883
-     - 0.5945
-     - 
-     - 29.75
-     - 82.63
-     - 67.06
-     - 65.25
-   * - tt_highv_hot
-     - 35.99
-     - 96.05
-     - 67.28
-     - 73.8
-     - 85.55
-     - 1.073
-     - 65.88
-     - **101.9**
+     - 29.87
+     - 79.67
+     - 67.54
+     - 72.41
+     - 80.1
+     - 0.308
+     - 66.16
+     - **100.8**
      - **101.7**
-     - 1.071
-     - 0.4225
-     - 0.994
-     - 0.4676
-     - 0.7022
+     - 1.496
+     - 0.6021
+     - 1.419
+     - 0.6699
+     - 0.991
      - 
-     - 35.99
-     - 96.05
-     - 67.28
-     - 65.88
+     - 29.87
+     - 79.67
+     - 67.54
+     - 66.16
+   * - tt_highv_cold
+     - 17.05
+     - 66
+     - 68.63
+     - 77.32
+     - 86.98
+     - 0.921
+     - 67.91
+     - **101**
+     - **102.4**
+     - 0.9253
+     - 0.387
+     - 0.8253
+     - 0.3881
+     - 0.5944
+     - 
+     - 17.05
+     - 66
+     - 68.63
+     - 67.91
+   * - tt_highv_hot
+     - 27.23
+     - 76.09
+     - 67.87
+     - 74.89
+     - 85.55
+     - 0.2681
+     - 66.66
+     - **100.8**
+     - **102**
+     - 1.07
+     - 0.4221
+     - 0.9941
+     - 0.468
+     - 0.7027
+     - 
+     - 27.23
+     - 76.09
+     - 67.87
+     - 66.66
    * - ss_lowv_cold
-     - 32.71
-     - 86.97
-     - 66.88
-     - 75.55
-     - 80.98
-     - 0.391
-     - 64.41
-     - **102.9**
-     - **101.6**
+     - 24.41
+     - 69.67
+     - 67.87
+     - 77.11
+     - 79.73
+     - 0.271
+     - 66.71
+     - **101**
+     - **102**
      - 1.704
-     - 0.7413
+     - 0.7414
      - 1.566
      - 0.7389
      - 1.123
      - 
-     - 32.71
-     - 86.97
-     - 66.88
-     - 64.41
+     - 24.41
+     - 69.67
+     - 67.87
+     - 66.71
    * - ss_lowv_hot
-     - 37.61
-     - 99.31
-     - 66.58
-     - 72.11
-     - 77.08
-     - 0.507
-     - 64.52
-     - **102.7**
-     - **101.4**
+     - 29.7
+     - 78.81
+     - 67.04
+     - 73.19
+     - 77.47
+     - 0.296
+     - 65.59
+     - **100.9**
+     - **101.7**
      - 1.744
-     - 0.7201
-     - 1.71
-     - 0.7682
+     - 0.7205
+     - 1.711
+     - 0.7683
      - 1.159
-     - 72.11
-     - *37.61*
-     - 99.31
-     - 66.58
-     - 64.52
+     - 73.19
+     - 29.7
+     - 78.81
+     - 67.04
+     - 65.59
    * - ss_highv_cold
-     - 29.07
-     - 81.62
-     - 66.52
-     - 76.88
-     - 84.98
-     - 1.98
-     - 64.76
-     - **102.6**
-     - **101.9**
+     - 21.15
+     - 65.17
+     - 68.13
+     - 77.67
+     - 88.38
+     - 0.995
+     - 67.48
+     - **101**
+     - **102.5**
      - 1.061
      - 0.4535
-     - 0.9407
+     - 0.9406
      - 0.4382
-     - 0.6823
+     - 0.6825
      - 
-     - 29.07
-     - 81.62
-     - 66.52
-     - 64.76
+     - 21.15
+     - 65.17
+     - 68.13
+     - 67.48
    * - ss_highv_hot
-     - 35.11
-     - 94.78
-     - 66.81
-     - 74.69
-     - 84.1
-     - 1.237
-     - 65.33
-     - **102**
-     - **101.8**
-     - 1.234
-     - 0.4979
-     - 1.19
-     - 0.5317
-     - 0.8115
-     - 
-     - 35.11
-     - 94.78
-     - 66.81
-     - 65.33
-   * - ff_lowv_cold
-     - 32.87
-     - 88.74
-     - 67.63
-     - 74.52
-     - 85.7
-     - 0.73
-     - 65.44
-     - **103.1**
-     - **101.5**
-     - 1.264
-     - 0.5299
-     - 1.184
-     - 0.5608
-     - 0.826
-     - 
-     - 32.87
-     - 88.74
-     - 67.63
-     - 65.44
-   * - ff_lowv_hot
-     - 39.48
-     - 102
-     - 67.57
-     - 70.2
-     - 82.08
-     - 0.662
-     - 65.97
+     - 27.12
+     - 75.11
+     - 67.4
+     - 75.83
+     - 84.01
+     - 0.216
+     - 66.2
+     - **100.8**
      - **102.1**
-     - **101.3**
-     - 1.298
-     - 0.5135
-     - 1.218
-     - 0.5887
-     - 0.8572
-     - **70.2**
-     - *39.48*
-     - 102
-     - 67.57
-     - 65.97
-   * - ff_highv_cold
-     - 30.61
-     - 83.92
-     - 67.69
-     - 75.74
-     - 93.25
-     - 1.934
-     - 65.86
-     - **102.4**
-     - **101.8**
-     - 0.8199
-     - 0.3377
-     - 0.7356
-     - 0.3483
-     - 0.5247
+     - 1.234
+     - 0.4978
+     - 1.19
+     - 0.5316
+     - 0.8118
      - 
-     - 30.61
-     - 83.92
-     - 67.69
-     - 65.86
+     - 27.12
+     - 75.11
+     - 67.4
+     - 66.2
+   * - ff_lowv_cold
+     - 18.98
+     - 71.04
+     - 68.9
+     - 76.22
+     - 84.7
+     - 0.447
+     - 67.95
+     - **100.9**
+     - **101.8**
+     - 1.264
+     - 0.53
+     - 1.184
+     - 0.5609
+     - 0.8261
+     - 
+     - 18.98
+     - 71.04
+     - 68.9
+     - 67.95
+   * - ff_lowv_hot
+     - 29.89
+     - 80.99
+     - 68.06
+     - 71.17
+     - 80.47
+     - 0.323
+     - 66.73
+     - **100.7**
+     - **101.5**
+     - 1.298
+     - 0.5136
+     - 1.218
+     - 0.5888
+     - 0.8572
+     - **71.17**
+     - 29.89
+     - 80.99
+     - 68.06
+     - 66.73
+   * - ff_highv_cold
+     - 17.72
+     - 66.91
+     - 69.18
+     - 76.86
+     - 89.16
+     - 0.63
+     - 68.38
+     - **100.8**
+     - **102.3**
+     - 0.8202
+     - 0.3384
+     - 0.7357
+     - 0.3482
+     - 0.5248
+     - 
+     - 17.72
+     - 66.91
+     - 69.18
+     - 68.38
    * - ff_highv_hot
-     - 37.27
-     - 97.74
-     - 67.81
-     - 72.46
-     - 86.87
-     - 1.088
-     - 66.48
-     - **101.6**
-     - **101.6**
+     - 21.24
+     - 77.49
+     - 68.41
+     - 73.45
+     - 87.21
+     - 0.4601
+     - 67.15
+     - **100.6**
+     - **102**
      - 0.9412
      - 0.3652
-     - 0.8658
+     - 0.866
      - 0.417
-     - 0.6158
+     - 0.6159
      - 
-     - *37.27*
-     - 97.74
-     - 67.81
-     - 66.48
+     - 21.24
+     - 77.49
+     - 68.41
+     - 67.15
    * - sf_lowv_cold
-     - 33.7
-     - 86.44
-     - 67.11
-     - 75.71
-     - 86.08
-     - 0.679
-     - 66.34
-     - **102.5**
-     - **102**
+     - 20.65
+     - 70.29
+     - 68.11
+     - 77.12
+     - 84.53
+     - 0.424
+     - 67.5
+     - **100.9**
+     - **102.4**
      - 1.564
      - 0.676
      - 1.488
      - 0.6986
      - 1.032
      - 
-     - 33.7
-     - 86.44
-     - 67.11
-     - 66.34
+     - 20.65
+     - 70.29
+     - 68.11
+     - 67.5
    * - sf_lowv_hot
-     - 37.34
-     - 98.18
-     - 66.72
-     - 72.43
-     - 82.23
-     - 0.628
-     - 65.36
-     - **102.4**
-     - **101.9**
+     - 29.24
+     - 79
+     - 67.19
+     - 73.54
+     - 81.73
+     - 0.293
+     - 66.14
+     - **100.8**
+     - **102.1**
      - 1.523
-     - 0.6163
+     - 0.6164
      - 1.46
      - 0.7006
      - 1.021
      - 
-     - *37.34*
-     - 98.18
-     - 66.72
-     - 65.36
+     - 29.24
+     - 79
+     - 67.19
+     - 66.14
    * - sf_highv_cold
-     - 28.94
-     - 80.78
-     - 66.65
-     - 76.91
-     - 89.68
-     - 1.945
-     - 65.22
-     - **102.5**
-     - **102.1**
-     - 0.9503
-     - 0.4018
-     - 0.8563
-     - 0.407
+     - 17.01
+     - 65.5
+     - 68.26
+     - 77.59
+     - 85.78
+     - 0.736
+     - 67.87
+     - **100.9**
+     - **102.7**
+     - 0.9504
+     - 0.4021
+     - 0.8562
+     - 0.4068
      - 0.6153
      - 
-     - 28.94
-     - 80.78
-     - 66.65
-     - 65.22
+     - 17.01
+     - 65.5
+     - 68.26
+     - 67.87
    * - sf_highv_hot
-     - 34.74
-     - 93.61
-     - 66.9
-     - 74.89
-     - 87.02
-     - 1.172
-     - 65.7
-     - **101.9**
-     - **101.9**
-     - 1.075
-     - 0.4256
+     - 26.52
+     - 75.19
+     - 67.49
+     - 76.06
+     - 88.54
+     - 0.2989
+     - 66.54
+     - **100.7**
+     - **102.3**
+     - 1.074
+     - 0.4254
      - 1.001
-     - 0.4822
-     - 0.7138
+     - 0.4823
+     - 0.714
      - 
-     - 34.74
-     - 93.61
-     - 66.9
-     - 65.7
+     - 26.52
+     - 75.19
+     - 67.49
+     - 66.54
    * - fs_lowv_cold
-     - 33.43
-     - 90.38
-     - 67.62
-     - 73.84
-     - 79.97
-     - 0.35
-     - 64.44
-     - **103.2**
-     - **101.3**
+     - 24.6
+     - 71.15
+     - 68.89
+     - 75.47
+     - 79.85
+     - 0.246
+     - 67.27
+     - **101.1**
+     - **101.6**
      - 1.403
      - 0.5975
      - 1.28
      - 0.5959
-     - 0.9099
+     - 0.91
      - 
-     - 33.43
-     - 90.38
-     - 67.62
-     - 64.44
+     - 24.6
+     - 71.15
+     - 68.89
+     - 67.27
    * - fs_lowv_hot
-     - **41.87**
-     - 105.7
-     - 67.72
-     - 67.19
-     - 76.38
-     - 0.541
-     - 65.69
-     - **102.3**
-     - **101.1**
-     - 1.498
-     - 0.607
-     - 1.408
-     - 0.6459
-     - 0.9758
-     - **67.19**
-     - *41.87*
-     - 105.7
-     - 67.72
-     - 65.69
-   * - fs_highv_cold
-     - 31.17
-     - 85.58
-     - 67.8
-     - 75.11
-     - 87.04
-     - 1.818
-     - 65.62
-     - **102.5**
-     - **101.6**
-     - 0.9164
-     - 0.3819
-     - 0.8082
-     - 0.3732
-     - 0.5807
-     - 
-     - 31.17
-     - 85.58
-     - 67.8
-     - 65.62
-   * - fs_highv_hot
-     - 39.48
-     - 101.5
-     - 67.98
-     - 69.37
-     - 81.21
-     - 0.999
-     - 66.54
-     - **101.8**
+     - 25.49
+     - 83.16
+     - 68.2
+     - 67.89
+     - 77.52
+     - 0.334
+     - 66.42
+     - **101**
      - **101.4**
+     - 1.498
+     - 0.6072
+     - 1.408
+     - 0.6458
+     - 0.9757
+     - **67.89**
+     - 25.49
+     - 83.16
+     - 68.2
+     - 66.42
+   * - fs_highv_cold
+     - 17.78
+     - 67.09
+     - 69.22
+     - 76.55
+     - 86
+     - 0.829
+     - 68.08
+     - **101**
+     - **102**
+     - 0.9164
+     - 0.3817
+     - 0.8084
+     - 0.3737
+     - 0.5809
+     - 
+     - 17.78
+     - 67.09
+     - 69.22
+     - 68.08
+   * - fs_highv_hot
+     - 24.88
+     - 79.79
+     - 68.55
+     - 70.1
+     - 83.44
+     - 0.345
+     - 67.02
+     - **101**
+     - **101.7**
      - 1.079
      - 0.4278
-     - 1
+     - 1.001
      - 0.4559
-     - 0.6956
+     - 0.6957
      - 
-     - *39.48*
-     - 101.5
-     - 67.98
-     - 66.54
+     - 24.88
+     - 79.79
+     - 68.55
+     - 67.02
    * - tt_passives_high_cold
-     - 32.29
-     - 90.28
-     - 68.53
-     - 76.31
-     - 86.42
-     - 1.231
-     - 67
-     - **102.7**
-     - **101.9**
+     - 22.36
+     - 70.02
+     - 70.54
+     - 77.34
+     - 85.66
+     - 0.674
+     - 70.13
+     - **101**
+     - **102.4**
      - 1.123
-     - 0.4742
+     - 0.4744
      - 1.021
      - 0.4798
-     - 0.727
+     - 0.7271
      - 
-     - 32.29
-     - 90.28
-     - 68.53
-     - 67
+     - 22.36
+     - 70.02
+     - 70.54
+     - 70.13
    * - tt_passives_low_hot
-     - 34.8
-     - 91.32
+     - 28.02
+     - 71.4
      - 65.7
-     - 73.71
-     - 84.43
-     - 1.096
-     - 63.59
-     - **102.1**
-     - **101.6**
+     - 74.53
+     - 84.36
+     - 0.392
+     - 63.87
+     - **100.8**
+     - **101.8**
      - 1.238
-     - 0.4923
+     - 0.4925
      - 1.159
      - 0.5476
-     - 0.8166
+     - 0.8164
      - 
-     - 34.8
-     - 91.32
+     - 28.02
+     - 71.4
      - 65.7
-     - 63.59
+     - 63.87
    * - ss_lowv_hot_passives_high
-     - 39.71
-     - 106.1
-     - 67.98
-     - 72.11
-     - 76.93
-     - 0.47
-     - 66.37
-     - **102.6**
-     - **101.5**
+     - 24.9
+     - 84.17
+     - 69
+     - 73.41
+     - 77.25
+     - 0.286
+     - 67.96
+     - **100.9**
+     - **101.8**
      - 1.746
-     - 0.7225
+     - 0.7226
      - 1.713
      - 0.7678
      - 1.159
-     - 72.11
-     - *39.71*
-     - 106.1
-     - 67.98
-     - 66.37
+     - 73.41
+     - 24.9
+     - 84.17
+     - 69
+     - 67.96
    * - fs_lowv_hot_passives_high
-     - **43.79**
-     - 112.6
-     - 69.05
-     - 67.19
-     - 74.22
-     - 0.512
-     - 67.47
-     - **102.1**
+     - 31.92
+     - 88.67
+     - 70.04
+     - 68.02
+     - 76.76
+     - 0.319
+     - 68.72
      - **101.1**
+     - **101.5**
      - 1.499
-     - 0.6086
+     - 0.6092
      - 1.409
      - 0.6457
-     - 0.9755
-     - **67.19**
-     - *43.79*
-     - 112.6
-     - 69.05
-     - 67.47
+     - 0.9756
+     - **68.02**
+     - 31.92
+     - 88.67
+     - 70.04
+     - 68.72
 
-Missed: stress at every crossing; sampler_stress at every crossing; gain_headroom at ff_lowv_hot, fs_lowv_hot, fs_lowv_hot_passives_high; settle_fast at fs_lowv_hot, fs_lowv_hot_passives_high.
+Missed: stress at every crossing; sampler_stress at every crossing; gain_headroom at ff_lowv_hot, fs_lowv_hot, fs_lowv_hot_passives_high.
 
-Targets missed: settle_fast_target at tt_lowv_hot, ss_lowv_hot, ff_lowv_hot, ff_highv_hot, sf_lowv_hot, fs_lowv_hot, fs_highv_hot, ss_lowv_hot_passives_high, fs_lowv_hot_passives_high.
+Targets missed: none.

@@ -14,8 +14,6 @@ import mim_coupling  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "fh_core_merged.spice"
 TRIMMED = ROOT / "build" / "mim" / "fh_core_trimmed.spice"
-CONFIG = ROOT / "signoff" / "fujara_hold.toml"
-SCRATCH = ROOT / "build" / "mim" / "fujara_hold_trimmed.toml"
 COUPLING = re.compile(r"^(Cw\d+) (\S+) (\S+) ([0-9.eE+-]+)$")
 
 
@@ -57,7 +55,13 @@ def worst_margin(config, corner):
 
 parser = argparse.ArgumentParser()
 parser.add_argument("corner")
+parser.add_argument("--config", default="signoff/fujara_hold.toml",
+                    help="configuration that names the corner, such as the crossings' one from make crossings")
 arguments = parser.parse_args()
+CONFIG = ROOT / arguments.config
+SCRATCH = ROOT / "build" / "mim" / f"{CONFIG.stem}_trimmed.toml"
+if not CONFIG.is_file():
+    sys.exit(f"plate_coupling.py: no configuration {arguments.config}")
 
 # Read the coupling of the capacitor alone
 try:
