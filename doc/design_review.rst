@@ -225,9 +225,12 @@ table. The last column names the test or run that covers each finding.
      - medium
      - The capacitor extracted alone carries 36.9 fF between its plates at 20.3 um, about what bare metal3 and
        metal4 plates of its size give (34.6 fF), so it is counted twice. The sample loop at ff_hot reads 64.58 deg
-       as extracted and 63.38 deg without it. A tool item in signoff/pending gives both, and Cc was raised from 0.80
-       to 0.84 pF so that the margin without the coupling still meets the design's 63 deg (doc/layout.rst).
-     - ``make mim-check`` (tests/test_mim_coupling.py), records/plate_coupling.py at ff_hot
+       as extracted and 63.38 deg without it. Cc was raised from 0.80 to 0.84 pF so that the margin without the
+       coupling meets the design's 63 deg at ff_hot. At tt, 1.8 V, 85 C with the passives low it reads 63.87 deg as
+       extracted and 62.68 deg without, 0.32 deg short of that target and well above the specification's 60 deg.
+       A tool item in signoff/pending gives the figures (doc/layout.rst, doc/attempts/pm_sample.rst).
+     - ``make mim-check``, which ``make test`` runs (tests/test_mim_coupling.py); records/plate_coupling.py at
+       ff_hot and at tt_passives_low_hot
    * - R26
      - XM6's 350 uA reached ``out`` through single vias, and ``out`` ran from XM6 to XM7 through the MIM bottom plate.
      - medium

@@ -32,11 +32,15 @@ def read_figures(log, corner, slow):
     found = pattern.search(log.read_text())
     if not found:
         return None
+    # Read the table's figures; others, such as edge=none, may be words
+    wanted = {name for name, _ in COLUMNS}
     figures = {}
     for pair in found[2].split(", "):
         name, equals, value = pair.partition("=")
         if not equals:
             return None
+        if name not in wanted:
+            continue
         try:
             figures[name] = float(value.split("..")[-1])
         except ValueError:

@@ -11,7 +11,7 @@ through a bootstrapped NMOS switch, then flips the capacitor around a two-stage 
  vin --1k--[ input switch ]--+ bot     top +---------o/o---------------+
                              |             |                           |
                             === Cs 1 pF ===+----(-)                    |
-                             |                    fh_amp, Cc 0.72 pF --+--- vout --> ADC switch + 1 pF
+                             |                    fh_amp, Cc 0.84 pF --+--- vout --> ADC switch + 1 pF
                              +--[ flip switch ]-- vout   vref (+)  ^
                                  p2: fh_bootstrap                  | vbp
  clk --> [fh_clkgen] --> p1 p1e p2 and inverses      [fh_bias] <-- iref, slow
@@ -176,10 +176,12 @@ does not track the NMOS threshold.
 | `fh_bootstrap` | circuits/fh_bootstrap.spice | bootstrapped NMOS switch in an isolated p-well, used as the input and the flip switch |
 | `fh_clkgen` | circuits/fh_clkgen.spice | non-overlapping p1, p1e, p2 and their inverses from `clk` |
 
-Every circuit is SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with pfet_01v8_lvt for the
-amplifier's input pair alone, and the kit's parasitic diodes for the isolated wells of the switches. All are hand-written but
-fh_clkgen.spice, whose regular stages are typed out by circuits/gen_clkgen.py (`make circuits`). The compensation capacitor is
-0.72 pF rather than the 0.6 pF first budgeted, because the sample-phase loop had only 64.5 deg at ss_cold with 0.6 pF.
+Every circuit is SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with pfet_01v8_lvt for the amplifier's
+input pair alone, res_high_po for the mirror load's source resistors and res_high_po_2p85 for the nulling resistor,
+and the kit's parasitic diodes for the isolated wells of the switches. All are hand-written but fh_clkgen.spice, whose
+regular stages are typed out by circuits/gen_clkgen.py (`make circuits`). The compensation capacitor is 0.84 pF behind
+a 700 Ohm nulling resistor. 0.80 pF settled faster but kept too little margin in the sample loop once Magic's coupling
+between the capacitor's plates was taken off (doc/attempts/pm_sample.rst).
 
 ## Benches
 
@@ -196,8 +198,8 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 | offset | offset.sp | `offset_mv` at a 0.9 V input, from an operating point, over two periods |
 | sfdr | sfdr.sp, sfdr.py | `sfdr_db` of 64 held samples of a 0.8 Vpp sine at 31/64 of 10 MHz after 8 periods of lead-in |
 | clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `p1e_overlap_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
-| model | model_bench.py, model_amp.sp, model_slew.sp | block runs of `fh_core` in each mode (A0 and GBW from an AC run with the hold load, slew rate from a 0.5 V step at the input of the balanced core, offset, beta from a hold-phase AC divider), the clock bench's `clk` to p2 delay, the settle deck in each mode and the SystemVerilog model on the settle deck's schedule; `settle_error_pct` and `settle_error_slow_pct`, the model's settling against the transistors', and every parameter |
-| noise | noise.sp, noise.py | `noise_sample_uv`, `noise_hold_uv` and `noise_uv`, the sampled noise estimated from `.noise` with the whole IP held in each phase; datasheet only, no row |
+| model | model_bench.py, model_amp.sp, model_slew.sp | block runs of `fh_core` in each mode (A0 and GBW at 1 MHz from an AC run with the hold load, the closed hold loop's -3 dB bandwidth, which sets the model's rate, slew rate from 0.7 to 0.9 V after a 0.5 V step at the input of the balanced core, offset, beta from a hold-phase AC divider), the clock bench's `clk` to p2 delay, the settle deck in each mode and the SystemVerilog model on the settle deck's schedule; `settle_error_pct` and `settle_error_slow_pct`, the model's settling against the transistors', and every parameter |
+| noise | noise.sp, noise.py | `noise_sample_uv`, `noise_hold_uv` and `noise_uv`, the sampled noise estimated from `.noise` with the whole IP held in each phase, integrated to 1e16 Hz; the row noise holds the design's target at tt in fast mode |
 | startup | startup.sp | `startup_ns` and `startup_samples`, from `vdd` within 1 % to the first sample within 8 mV, and `vout`'s peak during power-up; datasheet only |
 | mode_change | mode_change.sp | `mode_samples_to_slow` and `mode_samples_to_fast`, samples from a change of `slow` and the clock rate until every sample is within 8 mV; datasheet only |
 | timing | timing.sp | the waveforms of the timing diagram; datasheet only |
@@ -223,17 +225,18 @@ project's sign-off command.
 | `make layout` | Draws `fh_core` from layout/fh_core.tcl into build/layout/fh_core.gds |
 | `make extract` | Extracts `fh_core` and merges its parallel fingers into build/extracted/fh_core_merged.spice (layout/merge_fingers.py), the netlist that every bench simulates |
 | `make tolerance` | Runs every bench at tt in fast mode at reltol 1e-4 and 1e-5 and records the moves in doc/tolerance.rst |
-| `make crossings` | Runs the short benches at the 22 crossings of the ranges, outside CI, and records doc/crossings.rst |
+| `make crossings` | Runs the gain, loop, clock, settle and SFDR benches at the 24 crossings of the ranges, outside CI, and records doc/crossings.rst (`JOBS=8` for eight cores) |
 | `make schematic` | Runs the benches of the extracted-core rows with `fh_core` as its schematic, every corner, into build/schematic/ |
 | `make benches` | Types out the settle and overrange benches' schedules and the stress and junction probes (benches/gen_settle.py) after a change to the switches |
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 | `make model` | Runs the model's self-checking testbench in Icarus and in Verilator |
-| `make noise` | Runs the noise bench at tt, ss_cold and ff_hot in both modes into build/noise/table.md |
-| `make startup`, `make mode_change` | Run the start-up and mode-change benches at the three corners into build/transient/ |
+| `make noise` | Runs the noise bench at the four locked corners in both modes into build/noise/table.md |
+| `make startup`, `make mode_change` | Run the start-up and mode-change benches at the four locked corners into build/transient/ |
+| `make mim-check` | Extracts the Miller capacitor alone and prints the coupling that Magic puts between its plates beside the kit's device; `make test` runs it, and records/plate_coupling.py CORNER reruns loop_sample without that coupling |
 | `make model-records` | Runs the model's 4096-sample spectrum and slow ramps at each corner, with the parameters that the model bench printed there (`MODEL_RUNS`, by default the last sign-off run), into build/model_records/ |
 
-`signoff` judges every bench of signoff/fujara_hold.toml against the specification's limits at the typical, slow-cold
-and fast-hot corners, with a fixed-seed mismatch run for the offset, checks the drawn `fh_core` in signoff/fh_core.toml,
+`signoff` judges every bench of signoff/fujara_hold.toml against the specification's limits at the four locked
+corners (typical, slow-cold, fast-hot and fs-hot), with a fixed-seed mismatch run for the offset, checks the drawn `fh_core` in signoff/fh_core.toml,
 and runs the crossing rows of signoff/crossings.toml. Each configuration also plants its faults in a copy of the
 project and checks that a row or check catches each one. Only a last line of SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, which `make test` prints at the

@@ -12,7 +12,7 @@ the bias current when you tie `slow` high, from 1.62 to 1.98 V and -40 to 85 C.
  vin --1k--[ input switch ]--+ bot     top +---------o/o---------------+
                              |             |                           |
                             === Cs 1 pF ===+----(-)                    |
-                             |                    fh_amp, Cc 0.72 pF --+--- vout --> ADC switch + 1 pF
+                             |                    fh_amp, Cc 0.84 pF --+--- vout --> ADC switch + 1 pF
                              +--[ flip switch ]-- vout   vref (+)  ^
                                  p2: fh_bootstrap                  | vbp
  clk --> [fh_clkgen] --> p1 p1e p2 and inverses      [fh_bias] <-- iref, slow
