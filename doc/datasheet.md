@@ -86,7 +86,8 @@ doc/plots/plot_settle.py). In the sample phase `vout` rests at `vref`, and each 
 ## Performance
 
 Every row of the specification and of the project's own configurations is below, with its limit and its least, typical
-and greatest figure over the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and ff_hot (ff, 1.98 V, 85 C).
+and greatest figure over the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and
+fs_hot (fs, 1.62 V, 85 C, passives high).
 The rows of the crossings run at the crossings of the ranges (for example fs_lowv_hot is fs, 1.62 V, 85 C) and have no
 typical figure. The view says what was simulated. "Whole IP, extracted core" is the whole sample-and-hold with Magic's
 extraction of the drawn `fh_core` (capacitance only) and the schematics of the other blocks. The model rows compare the
@@ -180,13 +181,14 @@ measured by an AC divider in the hold phase. In the hold phase it reads the ADC'
 again when the ADC opens dt later (about 48 ns in fast mode and 198 ns in slow mode). Its spectrum in each phase is
 therefore weighted by 2 sin^2(pi f dt) and the two phases are added, which is 4 sin^2(pi f dt) where the two phases'
 transfer functions agree, so its flicker part cancels like the offset. The switches and the source resistance of `vin`
-are not weighted. The parts add in power. Each integral runs from 100 Hz to 1e15 Hz, and the bench fails if its last
+are not weighted. The parts add in power. Each integral runs from 100 Hz to 1e16 Hz, and the bench fails if its last
 decade holds more than 1 % of a part's power.
 
-The amplifier's thermal noise dominates. At tt in fast mode about 56 % of it comes from the NMOS mirror load, whose gm
-is about twice that of the input pair, and 14 % from the `iref` diode through the unfiltered `vbp`. The total is 2 to 3
-times the plan's 150 to 190 uV budget, which is a goal of the design, not a limit of the specification
-(doc/failures/noise-above-budget.rst).
+The amplifier's thermal noise dominates. At tt in fast mode about 42 % of its power comes from the NMOS mirror load and
+its source resistors, 19 % from the input pair and 11 % from the second stage. The design's own target is 300 uV at tt
+in fast mode (row noise). It is missed and stands open with seven recorded attempts (doc/attempts/noise.rst), because
+the next step, a larger Cc with more current in the pair, would take the slow mode above its 0.15 mA. The plan's
+budget of 150 to 190 uV is a goal of the design, not a limit of the specification (doc/failures/noise-above-budget.rst).
 
 ## Start-up
 
@@ -248,7 +250,8 @@ e8f4c59).
 
 ## Area
 
-The drawn `fh_core` (amplifier and bias) is 64.3 by 45.5 um, 2933 um2, from layout/fh_core.tcl. The sampling
+The drawn `fh_core` (amplifier and bias) is 93.1 by 58.9 um, 5486 um2 as signoff reads it from the GDS that
+layout/fh_core.tcl draws (doc/layout.rst). The sampling
 capacitor, the switches and the clock generator are not drawn yet.
 
 ![fh_core layout](plots/fh_core_layout.png)
@@ -269,13 +272,16 @@ injection, noise, harmonic distortion of its own, the ADC's charge sharing and s
 from its parameters.
 
 The model bench (`model` in signoff/fujara_hold.toml, benches/model_bench.py) takes the parameters at each corner from
-block runs of `fh_core`: A0 at 1 Hz and GBW as the gain times the frequency at 1 MHz from an AC run with the 1.5 pF
-hold load, the offset with the output at `vref`, and beta from an AC divider of Cs on the amplifier's input
-(benches/model_amp.sp), and the slew rate from a step of 0.5 V each way at the input of the balanced core, timed
-through the middle of the output range (benches/model_slew.sp). The model takes the rising slew rate, because the
-timed step rises. The hold delay comes from the clock bench. The bench then runs the transistor settle deck and the
-model on the same schedule and compares their settling. At these corners the model settles 1.2 to 5.3 % later than
-the transistors.
+block runs of `fh_core`: A0 at 1 Hz from an AC run with the 1.5 pF hold load, the offset with the output at `vref`,
+beta from an AC divider of Cs on the amplifier's input, and the -3 dB bandwidth of the closed hold loop with the same
+load, which sets the model's rate, so that GBW is that bandwidth over beta (benches/model_amp.sp). The gain times the
+frequency at 1 MHz is printed beside it. The slew rate comes from a step of 0.5 V each way at the input of the
+balanced core, with the rise timed from 0.7 to 0.9 V, where the hold's step up slews (benches/model_slew.sp). The model
+takes the rising slew rate, because the timed step rises. The hold delay comes from the clock bench. The bench then
+runs the transistor settle deck and the model on the same schedule and compares their settling. The model is within
+10 % of the transistors at tt, ss_cold and fs_hot in fast mode and at fs_hot in slow mode, and up to 19 % fast at
+ff_hot and in slow mode, because each output step leaves a 3 mV overshoot and a slow tail through `vbp` that a
+one-pole hold cannot show (rows model_settle and model_settle_slow, open, doc/attempts/model_settle.rst).
 
 <!-- model: begin -->
 Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision e8f4c59.
@@ -331,7 +337,7 @@ function_typical).
 |---|---|
 | `make test` | The tests, the layout and extraction of `fh_core` and the whole sign-off, which makes every row above |
 | `make model` | The model's self-checking testbench in Icarus and Verilator |
-| `make noise` | The sampled noise at the three corners in both modes |
+| `make noise` | The sampled noise at the four locked corners in both modes |
 | `make startup`, `make mode_change` | The start-up and mode-change tables |
 | `make model-records MODEL_RUNS=...` | The model's spectrum and static transfer at each corner, from the model bench's runs |
 | `python3 records/datasheet_tables.py RUN REVISION` | This datasheet's generated tables, from a sign-off run and the records above |
