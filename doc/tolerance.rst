@@ -3,7 +3,7 @@ Simulator tolerance
 
 Every bench ran at tt in fast mode at the configuration's reltol of 1e-4 and at 1e-05, with the extracted
 fh_core and the schematics of the other blocks,
-by ``make tolerance`` at revision e8f4c59 (clean). The largest move is 0.72 % of a row's limit,
+by ``make tolerance`` at revision 1e65a7e (clean). The largest move is 0.37 % of a row's limit,
 against the 1 % that a converged figure may move.
 
 .. list-table::
@@ -17,112 +17,112 @@ against the 1 % that a converged figure may move.
      - Moved, % of limit
    * - function
      - slow=0.0
-     - 1.192
-     - 1.161
+     - 0.485
+     - 0.493
      - 8 mV
-     - 0.39
+     - 0.10
    * - function_typical
      - slow=0.0
-     - 1.192
-     - 1.161
+     - 0.485
+     - 0.493
      - 8 mV
-     - 0.39
+     - 0.10
    * - sampler_stress
      - slow=0.0
-     - 101.7
-     - 101.7
+     - 102.1
+     - 102.1
      - 100 %
      - 0.01
    * - settle_fast
      - slow=0.0
-     - 33.97
-     - 33.96
+     - 25.42
+     - 25.42
      - 40 ns
-     - 0.02
+     - 0.00
    * - stress
      - slow=0.0
-     - 102.4
-     - 102.4
+     - 100.8
+     - 101
      - 100 %
-     - 0.00
+     - 0.20
    * - supply_fast
      - slow=0.0
-     - 0.4704
-     - 0.4703
+     - 0.5297
+     - 0.5296
      - 0.9 mA
      - 0.00
    * - pm_hold
      - slow=0.0
-     - 67.64
-     - 67.64
+     - 72.32
+     - 72.32
      - 60 deg
      - 0.00
    * - pm_sample
      - slow=0.0
-     - 65.56
-     - 65.56
+     - 70.34
+     - 70.34
      - 60 deg
      - 0.00
    * - gain
      - slow=0.0 vout=0.5
-     - 75.18
-     - 75.18
+     - 76.54
+     - 76.54
      - 66 dB
      - 0.00
    * - gain
      - slow=0.0 vout=0.9
-     - 76.84
-     - 76.84
+     - 78.21
+     - 78.21
      - 66 dB
      - 0.00
    * - gain
      - slow=0.0 vout=1.3
-     - 76.09
-     - 76.09
+     - 77.46
+     - 77.46
      - 66 dB
      - 0.00
    * - offset_sigma
      - slow=0.0, sigma of 30 samples
-     - 0.2092
-     - 0.2023
+     - 0.1843
+     - 0.1813
      - 6 mV
-     - 0.12
+     - 0.05
    * - sfdr_fast
      - slow=0.0
-     - 84.92
-     - 84.49
+     - 84.01
+     - 84.2
      - 60 dB
-     - 0.72
+     - 0.32
    * - sfdr_typical
      - slow=0.0
-     - 84.92
-     - 84.49
+     - 84.01
+     - 84.2
      - 66 dB
-     - 0.65
+     - 0.29
    * - clock_delay
      - slow=0.0
      - 1.187
      - 1.186
      - 2 ns
-     - 0.07
+     - 0.09
    * - clock_gap_max
      - slow=0.0
-     - 0.7778
+     - 0.7779
      - 0.7764
      - 2 ns
-     - 0.07
+     - 0.08
    * - clock_gap_min
      - slow=0.0
-     - 0.518
+     - 0.5179
      - 0.5175
      - 0.3 ns
-     - 0.17
+     - 0.13
    * - clock_p1e_lead
      - slow=0.0
-     - 0.4857
+     - 0.4859
      - 0.4848
      - 0.3 ns
-     - 0.30
+     - 0.37
    * - clock_p1e_overlap
      - slow=0.0
      - 1.098
@@ -131,38 +131,44 @@ against the 1 % that a converged figure may move.
      - 0.04
    * - overrange_recovery
      - slow=0.0
-     - 1.115
-     - 1.112
+     - 0.4517
+     - 0.4371
      - 8 mV
-     - 0.03
+     - 0.18
    * - overrange_sampler_stress
      - slow=0.0
-     - 118.7
-     - 118.7
+     - 117.8
+     - 117.8
      - 100 %
-     - 0.01
+     - 0.03
    * - overrange_stress
      - slow=0.0
-     - 106
      - 105.9
+     - 105.8
      - 100 %
-     - 0.02
+     - 0.03
    * - model_settle
      - slow=0.0
-     - 4.133
-     - 4.152
+     - 9.627
+     - 9.626
      - 10 %
-     - 0.19
+     - 0.01
    * - model_settle_slow
      - slow=0.0
-     - 3.496
-     - 3.496
+     - 19.12
+     - 19.11
      - 10 %
+     - 0.10
+   * - noise
+     - slow=0.0
+     - 380.8
+     - 380.8
+     - 300 uV
      - 0.00
 
 The datasheet's own benches have no row and so no limit. Each figure that the datasheet takes from them is set
 against its own size, or a held error against the 8 mV band that defines start-up and mode change.
-The largest move is 0.38 %, against the same 1 %.
+The largest move is 0.10 %, against the same 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -172,31 +178,6 @@ The largest move is 0.38 %, against the same 1 %.
      - reltol 1e-05
      - Against
      - Moved, %
-   * - noise.noise_sample_uv
-     - 336.6
-     - 336.6
-     - itself
-     - 0.00
-   * - noise.noise_hold_uv
-     - 348.7
-     - 348.7
-     - itself
-     - 0.00
-   * - noise.noise_uv
-     - 484.6
-     - 484.6
-     - itself
-     - 0.00
-   * - noise.noise_amp_weighted_uv
-     - 477.6
-     - 477.6
-     - itself
-     - 0.00
-   * - noise.noise_unweighted_uv
-     - 82.28
-     - 82.28
-     - itself
-     - 0.00
    * - startup.startup_ns
      - 97.8
      - 97.8
@@ -208,15 +189,15 @@ The largest move is 0.38 %, against the same 1 %.
      - itself
      - 0.00
    * - startup.vout_peak_v
-     - 0.8617
-     - 0.8617
+     - 0.9004
+     - 0.9004
      - itself
      - 0.00
    * - startup.startup_worst_after_mv
-     - 1.133
-     - 1.103
+     - 0.48
+     - 0.488
      - 8 mV
-     - 0.38
+     - 0.10
    * - mode_change.mode_samples_to_slow
      - 1
      - 1
@@ -228,15 +209,15 @@ The largest move is 0.38 %, against the same 1 %.
      - itself
      - 0.00
    * - mode_change.mode_first_error_to_slow_mv
-     - 1.217
-     - 1.192
+     - 0.59
+     - 0.585
      - 8 mV
-     - 0.31
+     - 0.06
    * - mode_change.mode_first_error_to_fast_mv
-     - 1.141
-     - 1.142
+     - 0.248
+     - 0.242
      - 8 mV
-     - 0.01
+     - 0.08
    * - timing.adc_after_p2_ns
      - 1.961
      - 1.962
@@ -246,4 +227,4 @@ The largest move is 0.38 %, against the same 1 %.
      - 2.328
      - 2.327
      - itself
-     - 0.03
+     - 0.02
