@@ -82,3 +82,15 @@ with ``vout`` at 1.3 V. The 72 dB budget of gain_headroom is met at ss (72.1 dB)
 the output stage at 1.3 V, where XM6 has 0.32 V. Meeting the budget at every corner needs a first stage whose drain
 does not track the NMOS threshold, such as a cascoded or folded first stage, which changes the architecture. The row
 stands in signoff/pending with these figures.
+
+After the resize for speed and noise
+------------------------------------
+
+The resize of ``fh_core`` for fast settling at the hot, low-supply end and for noise (pair L = 2 um, mirror load
+L = 0.6 um with source resistors, XM6 350/1, XM7 250/0.6, Cc 0.84 pF) was not aimed at this row. In the CI run of
+revision 1e65a7e, with the extracted core and ``vout`` at 1.3 V, gain_headroom reads 67.9 dB at fs, 1.62 V, 85 C,
+68.0 dB there with the passives high and 71.2 dB at ff in fast mode; ss and the slow mode meet it (73.2 dB and up).
+An operating point of the extracted core at fs, 1.62 V, 85 C with ``vout`` at 1.3 V in fast mode (the gain bench's
+deck with ``op`` and the device figures printed, run outside sign-off) gives XM2 0.48 V between drain and source
+against 0.32 V of saturation voltage, and XM6 0.32 V against 0.18 V: the same two limits as before. The row stays in
+signoff/pending.
