@@ -19,7 +19,7 @@ XMS2 vbp fast boost vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=6 ad=0.87 as=1.16 
 
 * PMOS diode and vbp capacitor
 * Every output step kicks vbp through the gate-drain capacitance of XM6, and vbp's recovery, C/gm of XMP0, leaves a
-* slow tail on the step up. XMP0 carries twice the unit current of XM5 and XM6 for a faster recovery.
+* slow tail on the step up. XMP0 carries twice its first current, 80 uA in eight units instead of 40 uA in four, for a faster recovery.
 XMP0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 units of 10 um at 10 uA each, 80 uA fast and 20 uA slow; 4 units left a 1 mV overshoot that decayed with 7 ns and set fast settling at fs, 1.62 V, 85 C (doc/failures/core-bias-recovery.rst)
 XMF vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 1 pF from vbp to vdd, a quarter of the gates' own, so wiring that couples a moving net into vbp divides down; larger values stretch the recovery (doc/failures/core-bias-filter.rst)
 .ends

@@ -194,8 +194,8 @@ table. The last column names the test or run that covers each finding.
      - The noise bench reads v(bot) - v(top)/beta through a bench-only source, with beta from a hold-phase AC
        divider, and weights the amplifier's noise by 2 sin^2(pi f dt) in each phase, 4 sin^2(pi f dt) where the
        phases agree. The result does not depend on the lower limit (the first decade holds below 0.001 %), and the
-       datasheet states the method. The estimate is 317 to 597 uV rms, above the plan's 150 to 190 uV budget
-       (doc/failures/noise-above-budget.rst).
+       datasheet states the method. The estimate was 317 to 597 uV rms before the resize of R24, above the plan's
+       150 to 190 uV budget (doc/failures/noise-above-budget.rst).
      - noise bench (``make noise``, tests/test_noise.py), datasheet
    * - R23
      - Fast settling missed 40 ns at the slow, hot, low-supply end on the extracted core: 43.8 ns at fs, 1.62 V,
@@ -204,7 +204,7 @@ table. The last column names the test or run that covers each finding.
      - high
      - A fourth locked corner, fs_hot. The settle bench in both modes and the sfdr bench run at every crossing, with
        ss and fs at 1.62 V, 85 C with the passives high. ``fh_core`` is resized: the pair at 40 uA a side, 80 uA of
-       tail, Cc 0.84 pF behind a 700 Ohm nulling resistor, and the bias diode at twice the unit current, which ends
+       tail, Cc 0.84 pF behind a 700 Ohm nulling resistor, and the bias diode at twice its first current, which ends
        the slow tail from the output step on ``vbp`` (doc/attempts/settle_fast.rst). The extracted core settles in
        31.9 ns at fs_hot.
      - settle bench at fs_hot in CI (row settle_fast); ``make crossings``, recorded in doc/crossings.rst;
@@ -247,6 +247,6 @@ table. The last column names the test or run that covers each finding.
        bias of XM5 and XM6, and the step up at fs_hot decayed with about 8.5 ns instead of the loop's 5.9 ns.
      - high
      - ``out`` stays off the gate bar and ``vbp``, and ``vbp`` has 1 pF to ``vdd`` (XMF). About 19 fF of the
-       remaining 20.6 fF lie inside XM6. The bias diode at twice the unit current halves ``vbp``'s recovery, and the
+       remaining 20.6 fF lie inside XM6. The bias diode at twice its first current halves ``vbp``'s recovery, and the
        drawing now costs 0.02 ns at fs_hot (doc/layout.rst, doc/failures/core-bias-recovery.rst).
      - settle bench at fs_hot with ``fh_core`` as its schematic and extracted, side by side in doc/layout.rst

@@ -2,7 +2,7 @@ Drawn core
 ==========
 
 ``fh_core`` is drawn by layout/fh_core.tcl from the kit's device generators and measures 93.1 by 58.9 um
-(5483 um2). The floorplan follows the signal from top to bottom. One n-well at ``vdd`` holds a row of 10/1 PMOS units:
+(5485.6 um2, the bounding box of the GDS). The floorplan follows the signal from top to bottom. One n-well at ``vdd`` holds a row of 10/1 PMOS units:
 XM6 in two halves at the ends, XM5 and XMP0 in the centre around the ``vbp`` capacitor XMF, with a dummy at each end.
 Below it lie the input pair in its own n-well tied to ``tail`` (ABBA over BAAB, a dummy at each end of each row), the
 mode inverter, the bias units with XMC, the nulling resistor and Cc. The bottom p-tap ring holds the mirror load in
@@ -48,7 +48,7 @@ What the drawing costs
 At fs_hot in fast mode the settle bench reads 31.90 ns up and 22.35 ns down with ``fh_core`` as its schematic, and
 31.92 ns up and 22.32 ns down with its extraction (``signoff sim signoff/fujara_hold.toml settle --corner fs_hot --at
 slow=0``, with and without ``--schematic``, revision 88af011). The first drawn core cost 6.1 ns there (37.7 against
-43.8 ns), most of it through the 24 fF from ``out`` into ``vbp``. With the bias diode at twice the unit current and
+43.8 ns), most of it through the 24 fF from ``out`` into ``vbp``. With the bias diode at twice its first current and
 XMF on ``vbp``, the same coupling leaves no visible tail.
 
 .. image:: plots/settle_fs_hot_drawn.png
@@ -56,6 +56,12 @@ XMF on ``vbp``, the same coupling leaves no visible tail.
 The plot (doc/plots/plot_drawn.py, which reruns both decks with the waveforms written out) shows the step up on a
 logarithmic scale. Both netlists leave the 0.8 mV band at 32 ns. The extracted core crosses its final value near
 37 ns and overshoots by 0.1 mV.
+
+Elsewhere the drawing costs more. ``make schematic`` at revision 06d592d (circuits of revision 1e65a7e) against the
+CI run of revision 1e65a7e gives, in fast mode, 23.50 against 23.59 ns at ss_cold, 24.22 against 28.38 ns at ff_hot
+and 18.97 against 25.42 ns at tt, and in slow mode 64.3 to 80.2 ns against 71.6 to 88.7 ns, schematic first. Every
+figure is within the specification's limits and the design's targets. Which extracted coupling costs the 6.5 ns at tt
+was not run apart.
 
 The Miller capacitor's plate coupling
 -------------------------------------

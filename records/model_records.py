@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
 import sfdr  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 SAMPLES = 4096
 CYCLES = 1983
 LEAD = 8
@@ -102,7 +102,7 @@ def main(argv=None):
     parser.add_argument("runs", type=pathlib.Path,
                         help="folder of the model bench's runs, one subfolder a corner, each with command.log")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build" / "model_records")
-    parser.add_argument("--jobs", type=int, default=3, help="corners run at once (default 3)")
+    parser.add_argument("--jobs", type=int, default=4, help="corners run at once (default 4)")
     arguments = parser.parse_args(argv)
 
     vref = model_bench.vref_level()

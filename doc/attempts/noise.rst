@@ -39,7 +39,7 @@ gm3/(gm1 Cc).
    * - 5. As 4 with Cc 0.76, 0.84, 0.89 and 0.99 pF
      - 406, 392, 379 and 368 uV
      - fs_hot settling 34.0, 29.7, 34.8 and 40.1 ns; 0.99 pF with 100 uA of tail settled in 31.9 ns
-   * - 6. As 4 with Cc 0.80 pF, XMP0 at twice the unit current and 1 pF on ``vbp``
+   * - 6. As 4 with Cc 0.80 pF, XMP0 at twice its first current and 1 pF on ``vbp``
      - 398 uV
      - 29.2 ns at fs_hot, but 62.1 deg in the sample loop at ff_hot without Magic's plate coupling
    * - 7. As 6 with Cc 0.84 pF (the resized core)

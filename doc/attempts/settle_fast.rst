@@ -29,7 +29,7 @@ for its cost, since the sample loop at ff_hot in slow mode has the least margin.
    * - 4. As 1 with the degenerated mirror load and the ``iref`` filter, Cc 0.76 to 0.99 pF
      - 34.0, 29.7, 34.8, 40.1 ns at fs_hot for 0.76, 0.84, 0.89, 0.99 pF; 34.7 ns at fs_lowv_hot for 0.84 pF
      - dropped: the same tail; a 1 mV overshoot decays with ``vbp``'s 7 ns (doc/failures/core-bias-recovery.rst)
-   * - 5. As 4 at 0.84 pF with XMP0 at twice the unit current
+   * - 5. As 4 at 0.84 pF with XMP0 at twice its first current
      - 32.2 / 25.8 ns
      - the tail is gone; sample loop at ff_hot 65.3 deg
    * - 6. As 5 at 0.80 pF, 1 pF from ``vbp`` to ``vdd``

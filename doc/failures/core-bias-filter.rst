@@ -22,7 +22,7 @@ Two other forms were tried and dropped:
   41.2 to 40.3 uA) and fast settling there grew from 37.7 to 39.5 ns. That figure sits on an edge where the overshoot
   of the step up meets the band.
 
-Once XMP0 carried twice the unit current (doc/failures/core-bias-recovery.rst), with Cc at 0.80 pF, a 1 pF PMOS gate
+Once XMP0 carried twice its first current (doc/failures/core-bias-recovery.rst), with Cc at 0.80 pF, a 1 pF PMOS gate
 capacitor from ``vbp`` to ``vdd`` (XMF) cost nothing measurable: 29.2 ns at fs_hot against 29.4 ns without it, and
 22.9 against 22.8 ns at fs, 1.62 V, 85 C. It stays, so that wiring which couples a moving net into ``vbp`` in the
 drawn core divides down against it and the gates' own capacitance.

@@ -9,8 +9,8 @@ capacitance of XM6, and ``vbp`` recovers with the gates' capacitance over gm of 
 or the mirror degeneration left the tail as it was. A capacitor on ``vbp`` helps only when it is large: with the first
 drawn sizes 5 pF read 38.5 ns at fs_hot and 10 pF 28.4 ns, against 37.7 ns without one.
 
-XMP0 now carries twice the unit current of XM5 and XM6 (80 uA in fast mode, 20 uA in slow mode, XMN1 and XMN2 doubled
-with it), which halves both the bump and its decay. The step up at fs_hot no longer overshoots, and fast settling at
-fs, 1.62 V, 85 C fell from 34.7 to 25.8 ns on the schematic. The cost is 40 uA in fast mode and 10 uA in slow mode.
+XMP0 now carries twice its first current in twice the units, eight units of 10 uA like XM5 and XM6 (80 uA in fast
+mode, 20 uA in slow mode, XMN1 and XMN2 doubled with it), which halves both the bump and its decay. The step up at
+fs_hot no longer overshoots, and fast settling at fs, 1.62 V, 85 C fell from 34.7 to 25.8 ns on the schematic. The cost is 40 uA in fast mode and 10 uA in slow mode.
 With the faster recovery, a 1 pF capacitor from ``vbp`` to ``vdd`` (XMF) moves fast settling at fs_hot by less than
 0.3 ns.

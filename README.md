@@ -29,130 +29,173 @@ least, typical and greatest figure, the sampled noise, start-up, mode change and
 
 ## Results
 
-The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made
-on a clean clone of revision e8f4c59 (`signoff run` of each configuration, its spec/values.csv), in which every bench
+The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made on
+a clean clone of revision 1e65a7e (`signoff run` of each configuration, its spec/values.csv), in which every bench
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
-the other blocks. The schematic figures are from `make schematic` at revision d5859dc, whose circuits and benches
-e8f4c59 keeps, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter moved no
-figure by more than 0.72 % of its limit, nor a figure of the datasheet's own benches by more than 0.38 %
-(doc/tolerance.rst). The worst figure is over the corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
-ff_hot (ff, 1.98 V, 85 C), and both modes where the row has them.
+the other blocks. The schematic figures are from `make schematic` at revision 06d592d, whose circuits are those of
+1e65a7e, with `fh_core` as its schematic. Every bench runs at reltol 1e-4, and a run ten times tighter at tt moved no
+figure by more than 0.37 % of its limit, nor a figure of the datasheet's own benches by more than 0.10 %
+(doc/tolerance.rst, `make tolerance` at revision 1e65a7e). The worst figure is over the four locked corners tt (tt, 1.8
+V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C, passives high), and both
+modes where the row has them.
 
 | Row | Limit | tt fast | tt slow | Worst, extracted core | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
-| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 34.0 | | 35.4 (ff_hot) | 30.6 (ss_cold) | met |
-| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 92.3 | 93.1 (ss_cold) | 82.1 (ss_cold) | met |
-| pm_hold: hold-phase loop margin | at least 60 deg | 67.6 | 67.8 | 66.3 (ff_hot, slow) | 66.6 (ff_hot, slow) | met |
-| pm_sample: sample-phase loop margin | at least 60 deg | 65.6 | 67.0 | 64.4 (ff_hot, fast) | 64.4 (ff_hot, fast) | met |
-| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 84.9 | | 79.0 (ss_cold) | 80.6 (ss_cold) | met |
-| gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 75.2 | 76.1 | 72.5 (ff_hot, fast, 0.5 V) | | met |
-| offset_sigma: output offset sigma | at most 6 mV | 0.21 | 0.22 | 0.43 (ff_hot, slow) | | met |
-| supply_fast: supply current | at most 0.9 mA | 0.470 | | tt only | | met |
-| supply_slow: supply current (stretch) | at most 0.15 mA | | 0.127 | tt only | | met |
-| sfdr_typical: SFDR (stretch) | at least 66 dB | 84.9 | | tt only | | met |
-| function_typical: held minus input | at most 8 mV | 1.19 | 1.22 | tt only | | met |
-| function: held minus input | at most 8 mV | 1.19 | 1.22 | 1.22 (tt, slow) | | met |
-| stress: largest terminal-pair voltage of the switches | at most 100 % | 102.4 | | 102.8 (ss_cold, fast) | | missed, pending |
-| model_settle: model against transistors, fast mode | at most 10 % | 4.13 | | 4.63 (ss_cold) | | met |
+| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 25.4 | | 31.9 (fs_hot) | 31.9 (fs_hot) | met |
+| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 73.4 | 88.7 (fs_hot) | 80.2 (fs_hot) | met |
+| pm_hold: hold-phase loop margin | at least 60 deg | 72.3 | 68.5 | 66.4 (ff_hot, slow) | 67.0 (ff_hot, slow) | met |
+| pm_sample: sample-phase loop margin | at least 60 deg | 70.3 | 67.4 | 64.6 (ff_hot, slow) | 65.3 (ff_hot, slow) | met |
+| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 84.0 | | 76.8 (fs_hot) | 77.1 (fs_hot) | met |
+| gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 76.5 | 76.4 | 68.0 (fs_hot, fast, 1.3 V) | | met |
+| offset_sigma: output offset sigma | at most 6 mV | 0.18 | 0.19 | 0.39 (ff_hot, slow) | | met |
+| supply_fast: supply current | at most 0.9 mA | 0.530 | | tt only | | met |
+| supply_slow: supply current (stretch) | at most 0.15 mA | | 0.142 | tt only | | met |
+| sfdr_typical: SFDR (stretch) | at least 66 dB | 84.0 | | tt only | | met |
+| function_typical: held minus input | at most 8 mV | 0.49 | 0.58 | tt only | | met |
+| function: held minus input | at most 8 mV | 0.49 | 0.58 | 0.58 (tt, slow) | | met |
+| stress: largest terminal-pair voltage of the switches | at most 100 % | 100.8 | | 101.1 (fs_hot, fast) | | missed, pending |
+| model_settle: model against transistors, fast mode | at most 10 % | 9.63 | | 19.3 (ff_hot) | | missed, pending |
 
-The offset row is the sigma of 30 fixed-seed mismatch samples at each corner. The loop margins are the worst over a
-`vout` of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. Drawing the core
-costs about 5 ns of settling in fast mode and 11 to 13 ns in slow mode. The extraction adds about 0.45 pF of wiring, whose
-largest parts are 45 fF from `out` to `stage1` beside Cc and 33 to 63 fF from `out`, `stage1` and `tail` to the rails.
-Which of them costs the settling was not run apart.
+The gain is the least over a `vout` of 0.5, 0.9 and 1.3 V. The offset row is the sigma of 30 fixed-seed mismatch samples
+at tt, ss_cold and ff_hot, the corners that the specification's row names. The loop margins are the worst over a `vout`
+of 0.5, 0.8 and 1.3 V in the hold and over an input of 0.5, 0.8 and 1.3 V in the sample phase. The drawing costs little
+where fast settling is slowest, 0.02 ns at fs_hot and 0.1 ns at ss_cold in fast mode (31.92 against 31.89 ns,
+doc/layout.rst), but 4.2 ns at ff_hot and 6.5 ns at tt (25.4 against 19.0 ns), and 7 to 8.4 ns in slow mode. Which of
+the extracted couplings costs the settling at tt was not run apart. The 20.6 fF from `out` into `vbp` is a candidate,
+since a tail through `vbp` is also what the model misses there, but that was not tested. The supply current at the other
+corners is 0.502 to 0.545 mA in fast mode and 0.136 to 0.147 mA in slow mode (the settle runs' logs).
+
+The amplifier was resized for settling at the slow, hot, low-supply end, where the first drawn core took 43.8 ns at
+fs_hot on its extraction: the tail (XM5) at 80 uA in eight 10/1 units, the bias diode XMP0 at twice its first current,
+the input pair at 40/2 um, a mirror load at 30/0.6 um with high-resistance poly in its sources, which also lowers its
+share of the noise, the second stage at 250/0.6 um against XM6 at 350/1 um, a PMOS capacitor on `vbp`, and Cc at 0.84 pF
+behind 700 Ohm. The attempts are recorded in doc/attempts/settle_fast.rst, doc/attempts/noise.rst and
+doc/attempts/pm_sample.rst.
 
 `vref` is 0.6 V, the specification's input level, which is 50 mV above the plan's first choice. The drain of the input
 pair's XM2 sits at the second stage's gate-source voltage and its source at `vref` plus the lvt pair's source-gate
 voltage, so at fs and 85 C, where those thresholds move apart, XM2 needed the higher level for the gain row. The tail
-source pays for it at ss, 1.62 V and -40 C, where it keeps 0.124 V against 0.141 V of saturation voltage and carries
-53 uA instead of 57 uA, and every locked row at ss_cold but stress is met. The feedback switch is 24 um wide, for 140 Ohm at ss_cold
-with both ends at 0.6 V (doc/attempts/gain_headroom.rst).
+source pays for it at ss_cold, where an operating point of the extracted core in the gain bench's deck gives it 0.123 V
+against 0.138 V of saturation voltage, so it carries 67 uA of the 78 uA that its diode sets. Every locked row at ss_cold
+but the stress rows is met. The feedback switch is 24 um wide, for 140 Ohm at ss_cold with both ends at 0.6 V
+(doc/attempts/gain_headroom.rst).
 
 The stress row is missed. Seven devices of the bootstrapped switch have a gate on a clock line and another terminal on
 the opposite rail, so they sit at exactly 100 % of the supply, and the few millivolts by which the clock lines overshoot
 at their edges read above the limit. Three attempts are recorded in doc/attempts/stress.rst, and the row stands in
 signoff/pending with the other open items.
 
-`fh_core` alone passes its own sign-off (signoff/fh_core.toml): DRC in both rule decks, LVS, extraction and the gain
-row on the extracted core at every corner, 72.5 to 77.9 dB with its `inp` at 0.6 V. It is 64.3 by 45.5 um (2933 um2).
+The model row is missed at ff_hot in fast mode (19.3 %; 9.63 % at tt) and at every corner but fs_hot in slow mode (row
+model_settle_slow below): the model settles early there because it is one pole with a slew limit, and each output step
+of the transistors leaves a 3 mV overshoot and a slow tail through `vbp` (doc/failures/model-one-pole-bias-tail.rst).
+Two attempts are recorded in doc/attempts/model_settle.rst.
+
+`fh_core` alone passes its own sign-off (signoff/fh_core.toml): DRC in both rule decks, LVS, extraction and the gain row
+on the extracted core at every corner, 68.0 to 79.7 dB with its `inp` at 0.6 V. It is 93.1 by 58.9 um, 5485.6 um2 as
+signoff reads it from the GDS.
 
 ![fh_core layout](doc/plots/fh_core_layout.png)
 
-The layout (drawn by doc/plots/plot_layout.py from the built GDS) follows the signal from top to bottom: the PMOS row of
-the bias, tail and load units at `vdd` with XMP0 at its centre, then the input pair in common centroid in its own
-n-well (left), the NMOS bias units and the mode inverter (centre) and Cc (right), and at the bottom the mirror load and
-the second stage in one p-tap ring.
+The layout (drawn by doc/plots/plot_layout.py from the built GDS, doc/layout.rst) follows the signal from top to bottom.
+One n-well at `vdd` holds the row of 10/1 PMOS units: XM6 in two halves at the ends, XM5 and XMP0 in the centre around
+the `vbp` capacitor, with a dummy at each end. Below it lie the input pair in its own n-well tied to `tail` (ABBA over
+BAAB), the mode inverter, the bias units, the nulling resistor and Cc. The bottom p-tap ring holds the mirror load in
+matched groups, its source resistors between dummies, and XM7. `out` runs on a metal3 trunk and no longer crosses the
+PMOS gate bar, which took the coupling from `out` into `vbp` from 24.0 to 20.6 fF.
 
 ![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
 
 The plot shows the settle bench at tt in fast mode with the extracted core, from its run in the CI run of revision
-e8f4c59 (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
+1e65a7e (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
 `vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps. After each
 opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is read just
 before the opening.
 
 ### The model
 
-model/fh_model.sv is a real-number SystemVerilog model of the whole sample-and-hold, a one-pole loop limited by its
-slew rate in the hold phase with its own parameters in each mode. The model bench takes the parameters at each corner
-from block runs of the extracted `fh_core` and compares the model's settling with the transistors' on the settle
-bench's schedule. The figures are from the same sign-off run. The model's testbench passes in Icarus and Verilator.
+model/fh_model.sv is a real-number SystemVerilog model of the whole sample-and-hold, a one-pole loop limited by its slew
+rate in the hold phase with its own parameters in each mode. The model bench takes the parameters at each corner from
+block runs of the extracted `fh_core` and compares the model's settling with the transistors' on the settle bench's
+schedule. The model's rate is the closed hold loop's -3 dB bandwidth, and its slew rate is the rise from 0.7 to 0.9 V,
+where the hold's step up slews. The figures are from the same sign-off run. The model's testbench passes in Icarus and
+Verilator.
 
-| Corner | GBW fast / slow | SR fast / slow | Transistors fast / slow | Model fast / slow | Error fast / slow |
+| Corner | Closed-loop bandwidth fast / slow | SR up fast / slow | Transistors fast / slow | Model fast / slow | Error fast / slow |
 |---|---|---|---|---|---|
-| tt | 40.4 / 16.4 MHz | 67.0 / 16.8 V/us | 34.0 / 92.3 ns | 35.4 / 95.6 ns | 4.13 / 3.50 % |
-| ss_cold | 41.0 / 17.3 MHz | 58.3 / 14.3 V/us | 34.6 / 93.1 ns | 36.2 / 97.9 ns | 4.63 / 5.25 % |
-| ff_hot | 39.7 / 16.5 MHz | 70.5 / 19.0 V/us | 35.4 / 91.5 ns | 35.8 / 92.8 ns | 1.23 / 1.41 % |
+| tt | 55.8 / 24.1 MHz | 83.6 / 23.3 V/us | 25.4 / 73.4 ns | 23.0 / 59.4 ns | 9.63 / 19.1 % |
+| ss_cold | 52.2 / 25.4 MHz | 83.4 / 21.7 V/us | 23.6 / 73.4 ns | 24.6 / 60.0 ns | 4.38 / 18.3 % |
+| ff_hot | 56.0 / 24.4 MHz | 80.0 / 23.1 V/us | 28.4 / 71.6 ns | 22.9 / 58.9 ns | 19.3 / 17.7 % |
+| fs_hot | 38.2 / 18.1 MHz | 55.0 / 16.4 V/us | 31.9 / 88.7 ns | 33.7 / 81.0 ns | 5.54 / 8.62 % |
 
-GBW falls by 2.4 to 2.5 with a quarter of the bias and SR by 3.7 to 4.1, so the slow mode has parameters of its own.
-The datasheet gives every parameter, the sampled noise, start-up and mode change, and the model's long records.
+The bandwidth falls by 2.1 to 2.3 with a quarter of the bias and the slew rate by 3.3 to 3.9, so the slow mode has
+parameters of its own. The datasheet gives every parameter, the sampled noise, start-up and mode change, and the model's
+long records.
 
 ### The project's own rows
 
-These rows hold what the specification leaves to the design: the clock phases, the top-plate devices and the inputs at
-the rails. The figures are from the same sign-off run, with the extracted core.
+These rows hold what the specification leaves to the design: the clock phases, the top-plate devices, the inputs at the
+rails, the model in slow mode and the sampled noise. The figures are from the same sign-off run, with the extracted
+core.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.19 | 1.71 | 0.94 | met |
-| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.49 | 0.74 | 0.36 | met |
-| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.10 | 1.57 | 0.86 | met |
-| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.52 | 0.74 | 0.42 | met |
-| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.78 | 1.12 | 0.62 | met |
-| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 101.7 | 101.6 | 101.6 | missed, pending |
-| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 1.13 | 0.30 | 1.10 | met |
-| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 106.4 | 104.8 | 108.3 | missed, pending |
-| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 119.0 | 113.8 | 121.3 | missed, pending |
-| model_settle_slow: model against transistors, slow mode | at most 10 % | 3.50 | 5.25 | 1.41 | met |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | Status |
+|---|---|---|---|---|---|---|
+| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.19 | 1.71 | 0.94 | 1.50 | met |
+| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.49 | 0.74 | 0.36 | 0.61 | met |
+| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.10 | 1.57 | 0.86 | 1.41 | met |
+| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.52 | 0.74 | 0.42 | 0.65 | met |
+| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.78 | 1.12 | 0.62 | 0.98 | met |
+| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 102.1 | 102.1 | 101.9 | 101.5 | missed, pending |
+| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 0.50 | 0.19 | 0.41 | 0.18 | met |
+| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 106.3 | 104.5 | 109.0 | 106.0 | missed, pending |
+| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 118.0 | 112.3 | 120.8 | 111.7 | missed, pending |
+| model_settle_slow: model against transistors, slow mode | at most 10 % | 19.1 | 18.3 | 17.7 | 8.62 | missed, pending |
+| noise: sampled noise at `vout`, fast mode (design target) | at most 300 uV | 380.8 | | | | missed, pending |
 
-The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside
-the feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a
-sample at `vdd` the same dip is deeper, and when p1e closes the output, above what the feedback switch passes, drags the
-top plate up for nanoseconds, so the bottom plate rises above `vdd` while it floats between p2 and p1
-(doc/failures/overrange-bottom-plate-kick.rst). Three and four attempts are recorded in
-doc/attempts/sampler_stress.rst and doc/attempts/overrange.rst. The cure needs a change to the sampling network, and
-the rows stand in signoff/pending.
+The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside the
+feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a sample
+at `vdd` the same dip is deeper, and when p1e closes the output, above what the feedback switch passes, drags the top
+plate up for nanoseconds, so the bottom plate rises above `vdd` while it floats between p2 and p1
+(doc/failures/overrange-bottom-plate-kick.rst). Three and four attempts are recorded in doc/attempts/sampler_stress.rst
+and doc/attempts/overrange.rst. The cure needs a change to the sampling network, and the rows stand in signoff/pending.
+
+The noise row is the design's own target, not a limit of the specification. The resize brought the sampled noise at tt
+in fast mode from 495 to 381 uV rms. Seven attempts are recorded in doc/attempts/noise.rst: 300 uV needs Cc near 1.4 pF
+with about 140 uA in the tail, which the slow mode's 0.15 mA cannot carry.
 
 ### Crossings
 
-The short benches also ran outside CI at the 22 crossings of the ranges (`make crossings` at revision d1a662c,
-doc/crossings.rst), where every locked row is met. Every crossing where a row failed, in the first circuit or since,
-is a row of signoff/crossings.toml, which CI runs whole. The figures below are from the same sign-off run, fast and
-slow mode, with the extracted core.
+`make crossings` runs the gain, loop, clock, settle (both modes) and SFDR benches outside CI at the 24 crossings of the
+ranges: each process corner at each supply end and temperature end, tt with the passives at each end, and ss and fs at
+1.62 V and 85 C with the passives high. Before the resize the worst fast settling was 43.8 ns at fs, 1.62 V, 85 C with
+the passives high (`make crossings` at revision 6fef370). After it, at revision c59e183 (doc/crossings.rst), every
+crossing settles within 31.9 ns in fast mode and 88.7 ns in slow mode, the loop margins are at least 65.7 deg in the
+hold and 63.9 deg in the sample phase, the gain is at least 67.9 dB and the SFDR at least 76.8 dB. Every crossing where
+a row failed, in the first circuit or since, is a row of signoff/crossings.toml, which CI runs whole. The figures below
+are from the CI run of revision 1e65a7e, with the extracted core.
 
-| Row | Limit | ss, 1.62 V, 85 C | ff, 1.62 V, 85 C | fs, 1.62 V, 85 C | ff, 1.98 V, -40 C | Status |
-|---|---|---|---|---|---|---|
-| gain: output 0.5 to 1.3 V | at least 66 dB | 72.1 | 70.2 | 67.2 | | met |
-| gain_headroom: output at 1.3 V | at least 72 dB | 72.1 | 70.2 | 67.2 | | missed at ff and fs, pending |
-| pm_hold | at least 60 deg | | 67.6 | 67.7 | | met |
-| clock_p1e_lead | at least 0.3 ns | | | | 0.34 | met |
-| clock_gap_min | at least 0.3 ns | | | | 0.35 | met |
-| clock_p1e_overlap | 0.1 to 2 ns | | | | 0.74 | met |
+| Row | Limit | Where | Worst | Status |
+|---|---|---|---|---|
+| settle_fast | at most 40 ns | all 24 crossings | 31.9 (fs, 1.62 V, 85 C, passives high) | met |
+| settle_fast_mismatch: ten fixed-seed mismatch samples | at most 40 ns | fs, 1.62 V, 85 C, passives high | 31.2 to 33.1 | met |
+| gain: output 0.5 to 1.3 V | at least 66 dB | ss, ff, fs at 1.62 V, 85 C | 67.9 (fs, fast, 1.3 V) | met |
+| gain_headroom: output at 1.3 V | at least 72 dB | ss, ff, fs at 1.62 V, 85 C, and ss, fs with the passives high | 67.9 (fs), 68.0 (fs, passives high), 71.2 (ff), fast mode | missed at ff and fs, pending |
+| pm_hold | at least 60 deg | ff, fs at 1.62 V, 85 C | 68.1 (ff, slow) | met |
+| clock_p1e_lead | at least 0.3 ns | ff, 1.98 V, -40 C | 0.34 | met |
+| clock_gap_min | at least 0.3 ns | ff, 1.98 V, -40 C | 0.35 | met |
+| clock_p1e_overlap | 0.1 to 2 ns | ff, 1.98 V, -40 C | 0.74 | met |
+| stress | at most 100 % | all 24 crossings | 100.6 to 101.1 | missed, pending |
+| sampler_stress | at most 100 % | all 24 crossings | 101.4 to 102.7 | missed, pending |
 
 The 72 dB of gain_headroom is the plan's budget line for the top of the output range at the low supply and 85 C. At fs
-XM2 keeps 0.48 V between drain and source against 0.31 V of saturation voltage, and XM6 has 0.32 V at 1.3 V out. Four
+XM2 keeps 0.48 V between drain and source against 0.32 V of saturation voltage, and XM6 has 0.32 V at 1.3 V out. Four
 attempts are recorded in doc/attempts/gain_headroom.rst. Meeting the line at ff and fs needs a first stage whose drain
 does not track the NMOS threshold.
+
+Magic's extraction puts 36.9 fF between the Miller capacitor's plates beside the kit's device, whose model already holds
+them, so the extracted benches read the loop margins slightly high. Without that coupling the sample loop keeps 63.4 deg
+at ff_hot and 62.7 deg at tt with the passives low at 85 C in slow mode, above the specification's 60 deg but 0.3 deg
+under the design's 63 deg target (records/plate_coupling.py, doc/layout.rst). The item stands in signoff/pending as a
+tool item.
 
 ## Ports
 

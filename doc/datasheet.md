@@ -50,7 +50,7 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Process | SKY130 tt, ss and ff for every row, with the resistors and capacitors at the matching end, and sf and fs at the crossings |
+| Process | SKY130 tt, ss and ff for every row, with the resistors and capacitors at the matching end, fs at 1.62 V and 85 C with them high, and sf and fs at the crossings |
 | `vin` source | at most 1 kOhm |
 | `vref` | 0.6 V from at most 1 kOhm |
 | `iref` | 10 uA from a source of 20 MOhm or more |
@@ -65,17 +65,17 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 ![Clock phases and ADC window](plots/timing.png)
 
 The diagram is one fast period at tt, simulated on the whole IP with the extracted core (`signoff sim
-signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision d3f7bee, drawn by doc/plots/plot_timing.py). The
-intervals below are from the CI run of revision e8f4c59 (rows clock_delay to clock_gap_max, settle_fast and
-settle_slow).
+signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision 06d592d, drawn by doc/plots/plot_timing.py). The
+intervals below are from the CI run of revision 1e65a7e over the four locked corners (rows clock_delay to
+clock_gap_max, settle_fast and settle_slow).
 
 | Interval | Value |
 |---|---|
 | `clk` rising to p2 rising (the hold starts) | 0.94 to 1.71 ns |
 | p1e falling before p1 falling | 0.36 to 0.74 ns |
 | gap between p1 and p2 | 0.42 to 1.12 ns |
-| `clk` rising to `vout` within 0.1 %, fast mode | 35.4 ns at most |
-| `clk` rising to `vout` within 0.1 %, slow mode | 93.1 ns at most |
+| `clk` rising to `vout` within 0.1 %, fast mode | 31.9 ns at most |
+| `clk` rising to `vout` within 0.1 %, slow mode | 88.7 ns at most |
 | ADC closes after `clk` rises, opens before `clk` falls | 3 ns, 2 ns |
 
 ![Settle bench at tt in fast mode](plots/settle_tt_fast.png)
@@ -94,58 +94,63 @@ extraction of the drawn `fh_core` (capacitance only) and the schematics of the o
 SystemVerilog model with those transistors. Where a row gives both modes, each has its own line. The configuration
 fujara_hold holds the specification's rows and the project's own, fh_core the drawn core's own sign-off, and crossings
 the rows kept from the crossings of the ranges. Every bench runs at
-reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.72 % of its limit, nor a figure of the
-noise, start-up, mode-change and timing benches by more than 0.38 % (doc/tolerance.rst).
+reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.37 % of its limit, nor a figure of the
+noise, start-up, mode-change and timing benches by more than 0.10 % (doc/tolerance.rst, revision 1e65a7e).
 
 <!-- rows: begin -->
-Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of revision e8f4c59.
+Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of revision 1e65a7e.
 
 | Configuration | Row | Limit | Mode | Min | Typ (tt) | Max | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| fujara_hold | settle_fast | at most 40 ns | fast | 34.0 | 34.0 | 35.4 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | settle_slow | at most 160 ns | slow | 91.5 | 92.3 | 93.1 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | pm_hold | at least 60 deg | fast | 66.9 | 67.6 | 69.1 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | pm_hold | at least 60 deg | slow | 66.3 | 67.7 | 68.3 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | gain | at least 66 dB | fast | 72.5 | 76.8 | 77.9 | ff_hot vout=0.5 | fh_core alone, extracted | met |
-| fujara_hold | gain | at least 66 dB | slow | 74.5 | 77.3 | 77.8 | ff_hot vout=0.5 | fh_core alone, extracted | met |
-| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0422 | 0.209 | 0.432 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0423 | 0.216 | 0.434 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | sfdr_fast | at least 60 dB |  | 79.0 | 84.9 | 88.9 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | supply_fast | at most 0.9 mA | fast | 0.470 | 0.470 | 0.470 | tt | whole IP, extracted core | met |
-| fujara_hold | supply_slow | at most 0.15 mA | slow | 0.127 | 0.127 | 0.127 | tt | whole IP, extracted core | met, stretch |
-| fujara_hold | sfdr_typical | at least 66 dB |  | 84.9 | 84.9 | 84.9 | tt | whole IP, extracted core | met, stretch |
-| fujara_hold | model_settle | at most 10 % |  | 1.23 | 4.13 | 4.63 | ss_cold | model against the whole IP, extracted core | met |
-| fujara_hold | function_typical | at most 8 mV | fast | 1.19 | 1.19 | 1.19 | tt | whole IP, extracted core | met |
-| fujara_hold | function_typical | at most 8 mV | slow | 1.22 | 1.22 | 1.22 | tt | whole IP, extracted core | met |
-| fujara_hold | function | at most 8 mV | fast | 0.307 | 1.19 | 1.19 | tt | whole IP, extracted core | met |
-| fujara_hold | function | at most 8 mV | slow | 0.363 | 1.22 | 1.22 | tt | whole IP, extracted core | met |
-| fujara_hold | pm_sample | at least 60 deg | fast | 64.4 | 65.6 | 66.2 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | pm_sample | at least 60 deg | slow | 65.2 | 67.0 | 67.6 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | stress | at most 100 % | fast | 101.7 | 102.4 | 102.8 | ss_cold | whole IP, extracted core | missed, pending |
-| fujara_hold | model_settle_slow | at most 10 % |  | 1.41 | 3.50 | 5.25 | ss_cold | model against the whole IP, extracted core | met |
-| fujara_hold | sampler_stress | at most 100 % | fast | 101.6 | 101.7 | 101.7 | tt | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.257 | 1.11 | 1.11 | tt | whole IP, extracted core | met |
-| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.301 | 1.13 | 1.13 | tt | whole IP, extracted core | met |
-| fujara_hold | overrange_stress | at most 100 % | fast | 104.1 | 106.0 | 108.3 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_stress | at most 100 % | slow | 104.8 | 106.4 | 106.4 | tt | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 113.8 | 118.7 | 121.3 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 113.8 | 119.0 | 121.3 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | clock_delay | at most 2 ns |  | 0.940 | 1.19 | 1.71 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | clock_p1e_lead | at least 0.3 ns |  | 0.364 | 0.486 | 0.743 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | settle_fast | at most 40 ns | fast | 23.6 | 25.4 | 31.9 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | settle_slow | at most 160 ns | slow | 71.6 | 73.4 | 88.7 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | pm_hold | at least 60 deg | fast | 70.1 | 72.3 | 75.6 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | pm_hold | at least 60 deg | slow | 66.4 | 68.5 | 70.0 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | gain | at least 66 dB | fast | 68.0 | 78.2 | 79.7 | fs_hot vout=1.3 | fh_core alone, extracted | met |
+| fujara_hold | gain | at least 66 dB | slow | 72.3 | 77.7 | 78.5 | fs_hot vout=1.3 | fh_core alone, extracted | met |
+| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0424 | 0.184 | 0.379 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0427 | 0.187 | 0.388 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | sfdr_fast | at least 60 dB |  | 76.8 | 84.0 | 87.0 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | supply_fast | at most 0.9 mA | fast | 0.530 | 0.530 | 0.530 | tt | whole IP, extracted core | met |
+| fujara_hold | supply_slow | at most 0.15 mA | slow | 0.142 | 0.142 | 0.142 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | sfdr_typical | at least 66 dB |  | 84.0 | 84.0 | 84.0 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | model_settle | at most 10 % |  | 4.38 | 9.63 | 19.3 | ff_hot | model against the whole IP, extracted core | missed, pending |
+| fujara_hold | function_typical | at most 8 mV | fast | 0.485 | 0.485 | 0.485 | tt | whole IP, extracted core | met |
+| fujara_hold | function_typical | at most 8 mV | slow | 0.580 | 0.580 | 0.580 | tt | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | fast | 0.172 | 0.485 | 0.485 | tt | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | slow | 0.249 | 0.580 | 0.580 | tt | whole IP, extracted core | met |
+| fujara_hold | pm_sample | at least 60 deg | fast | 67.2 | 70.3 | 73.0 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | pm_sample | at least 60 deg | slow | 64.6 | 67.4 | 69.1 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | stress | at most 100 % | fast | 100.6 | 100.8 | 101.1 | fs_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | model_settle_slow | at most 10 % |  | 8.62 | 19.1 | 19.1 | tt | model against the whole IP, extracted core | missed, pending |
+| fujara_hold | noise | at most 300 uV | fast | 380.8 | 380.8 | 380.8 | tt | whole IP, extracted core | missed, pending |
+| fujara_hold | sampler_stress | at most 100 % | fast | 101.5 | 102.1 | 102.1 | ss_cold | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.121 | 0.452 | 0.452 | tt | whole IP, extracted core | met |
+| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.179 | 0.502 | 0.502 | tt | whole IP, extracted core | met |
+| fujara_hold | overrange_stress | at most 100 % | fast | 103.9 | 105.9 | 109.0 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_stress | at most 100 % | slow | 104.5 | 106.3 | 107.3 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 111.7 | 117.8 | 120.8 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 110.5 | 118.0 | 120.3 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | clock_delay | at most 2 ns |  | 0.941 | 1.19 | 1.71 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | clock_p1e_lead | at least 0.3 ns |  | 0.365 | 0.486 | 0.742 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.865 | 1.10 | 1.57 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | clock_gap_min | at least 0.3 ns |  | 0.417 | 0.518 | 0.740 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | clock_gap_max | at most 2 ns |  | 0.616 | 0.778 | 1.12 | ss_cold | whole IP, extracted core | met |
-| fh_core | gain | at least 66 dB | fast | 72.5 | 76.8 | 77.9 | ff_hot vout=0.5 | fh_core alone, extracted | met |
-| fh_core | gain | at least 66 dB | slow | 74.5 | 77.3 | 77.8 | ff_hot vout=0.5 | fh_core alone, extracted | met |
-| crossings | gain | at least 66 dB | fast | 67.2 |  | 75.9 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
-| crossings | gain | at least 66 dB | slow | 72.1 |  | 76.8 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
-| crossings | gain_headroom | at least 72 dB | fast | 67.2 |  | 72.1 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | missed, pending |
-| crossings | gain_headroom | at least 72 dB | slow | 72.1 |  | 75.1 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
-| crossings | pm_hold | at least 60 deg | fast | 68.2 |  | 68.5 | ff_lowv_hot | whole IP, extracted core | met |
-| crossings | pm_hold | at least 60 deg | slow | 67.6 |  | 67.7 | ff_lowv_hot | whole IP, extracted core | met |
+| fh_core | gain | at least 66 dB | fast | 68.0 | 78.2 | 79.7 | fs_hot vout=1.3 | fh_core alone, extracted | met |
+| fh_core | gain | at least 66 dB | slow | 72.3 | 77.7 | 78.5 | fs_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | gain | at least 66 dB | fast | 67.9 |  | 77.0 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | gain | at least 66 dB | slow | 72.2 |  | 77.0 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | gain_headroom | at least 72 dB | fast | 67.9 |  | 73.4 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | missed, pending |
+| crossings | gain_headroom | at least 72 dB | slow | 72.2 |  | 75.3 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
+| crossings | pm_hold | at least 60 deg | fast | 72.2 |  | 72.4 | ff_lowv_hot | whole IP, extracted core | met |
+| crossings | pm_hold | at least 60 deg | slow | 68.1 |  | 68.2 | ff_lowv_hot | whole IP, extracted core | met |
 | crossings | clock_p1e_lead | at least 0.3 ns |  | 0.338 |  | 0.338 | ff_highv_cold | whole IP, extracted core | met |
 | crossings | clock_gap_min | at least 0.3 ns |  | 0.348 |  | 0.348 | ff_highv_cold | whole IP, extracted core | met |
 | crossings | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.736 |  | 0.736 | ff_highv_cold | whole IP, extracted core | met |
+| crossings | settle_fast | at most 40 ns | fast | 17.0 |  | 31.9 | fs_lowv_hot_passives_high | whole IP, extracted core | met |
+| crossings | settle_fast_mismatch | at most 36 ns | fast | 31.2 |  | 33.1 | fs_lowv_hot_passives_high sample 5 | whole IP, extracted core | met |
+| crossings | stress | at most 100 % | fast | 100.6 |  | 101.1 | fs_lowv_hot_passives_high | whole IP, extracted core | missed, pending |
+| crossings | sampler_stress | at most 100 % | fast | 101.4 |  | 102.7 | sf_highv_cold | whole IP, extracted core | missed, pending |
 <!-- rows: end -->
 
 ![Hold-phase loop gain at tt in fast mode](plots/loop_hold_tt_fast.png)
@@ -153,22 +158,24 @@ Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of r
 The hold-phase loop gain at tt in fast mode at each output level, from the loop_hold run of the sign-off run named
 above (drawn by doc/plots/plot_loop.py). The dashed line marks the phase of a 60 deg margin.
 
-The stress rows are missed, by up to 3 % of the supply in normal operation and 21 % with inputs at the rails, and stand
-open with their recorded attempts (see Open items).
+The stress rows are missed, by up to 2.4 % of the supply in normal operation and 21 % with inputs at the rails, and
+stand open with their recorded attempts (see Open items).
 
 ## Sampled noise
 
 <!-- noise: begin -->
-Typed out by records/datasheet_tables.py from `make noise` at revision d3f7bee, whose noise, start-up and mode-change benches and circuits e8f4c59 keeps, extracted core.
+Typed out by records/datasheet_tables.py from `make noise` at revision 06d592d, whose circuits and benches are those of 1e65a7e, extracted core.
 
 | Corner | Mode | Sample phase | Hold phase | Total | Amplifier, weighted | Other sources |
 |---|---|---|---|---|---|---|
-| tt | fast | 337 | 349 | 485 | 478 | 82 |
-| tt | slow | 294 | 283 | 408 | 401 | 73 |
-| ss_cold | fast | 262 | 260 | 369 | 363 | 70 |
-| ss_cold | slow | 228 | 220 | 317 | 311 | 59 |
-| ff_hot | fast | 419 | 425 | 597 | 589 | 96 |
-| ff_hot | slow | 359 | 339 | 494 | 486 | 86 |
+| tt | fast | 265 | 273 | 381 | 372 | 84 |
+| tt | slow | 260 | 246 | 358 | 351 | 72 |
+| ss_cold | fast | 204 | 198 | 284 | 275 | 71 |
+| ss_cold | slow | 198 | 189 | 273 | 267 | 60 |
+| ff_hot | fast | 339 | 334 | 476 | 466 | 98 |
+| ff_hot | slow | 323 | 298 | 440 | 431 | 86 |
+| fs_hot | fast | 277 | 282 | 395 | 385 | 87 |
+| fs_hot | slow | 272 | 257 | 375 | 367 | 75 |
 <!-- noise: end -->
 
 The figures are uV rms at `vout`, held at 0.9 V, as your ADC samples it. For comparison, kT/C of 1 pF is 64 uV rms.
@@ -193,16 +200,18 @@ budget of 150 to 190 uV is a goal of the design, not a limit of the specificatio
 ## Start-up
 
 <!-- startup: begin -->
-Typed out by records/datasheet_tables.py from `make startup` at revision d3f7bee, whose noise, start-up and mode-change benches and circuits e8f4c59 keeps, extracted core.
+Typed out by records/datasheet_tables.py from `make startup` at revision 06d592d, whose circuits and benches are those of 1e65a7e, extracted core.
 
 | Corner | Mode | Start-up | Samples | `vout` peak before the first hold |
 |---|---|---|---|---|
-| tt | fast | 97.8 ns | 1 | 0.86 V |
-| tt | slow | 397.8 ns | 1 | 0.85 V |
-| ss_cold | fast | 97.8 ns | 1 | 0.95 V |
-| ss_cold | slow | 397.8 ns | 1 | 0.95 V |
-| ff_hot | fast | 97.8 ns | 1 | 0.77 V |
-| ff_hot | slow | 397.8 ns | 1 | 0.79 V |
+| tt | fast | 97.8 ns | 1 | 0.90 V |
+| tt | slow | 397.8 ns | 1 | 0.83 V |
+| ss_cold | fast | 97.8 ns | 1 | 0.91 V |
+| ss_cold | slow | 397.8 ns | 1 | 0.92 V |
+| ff_hot | fast | 97.8 ns | 1 | 0.81 V |
+| ff_hot | slow | 397.8 ns | 1 | 0.80 V |
+| fs_hot | fast | 97.8 ns | 1 | 0.84 V |
+| fs_hot | slow | 397.8 ns | 1 | 0.76 V |
 <!-- startup: end -->
 
 Start-up is the time from `vdd` within 1 % of its final level to the ADC opening that ends the first sample held within
@@ -215,13 +224,14 @@ must stay open until the first hold.
 ## Mode change
 
 <!-- mode: begin -->
-Typed out by records/datasheet_tables.py from `make mode_change` at revision d3f7bee, whose noise, start-up and mode-change benches and circuits e8f4c59 keeps, extracted core.
+Typed out by records/datasheet_tables.py from `make mode_change` at revision 06d592d, whose circuits and benches are those of 1e65a7e, extracted core.
 
 | Corner | Fast to slow | Slow to fast |
 |---|---|---|
-| tt | 1 (first error 1.22 mV) | 1 (first error 1.14 mV) |
-| ss_cold | 1 (first error 0.36 mV) | 1 (first error 0.26 mV) |
-| ff_hot | 1 (first error 1.09 mV) | 1 (first error 1.16 mV) |
+| tt | 1 (first error 0.59 mV) | 1 (first error 0.25 mV) |
+| ss_cold | 1 (first error 0.25 mV) | 1 (first error 0.15 mV) |
+| ff_hot | 1 (first error 0.18 mV) | 1 (first error 1.43 mV) |
+| fs_hot | 1 (first error 0.30 mV) | 1 (first error 0.60 mV) |
 <!-- mode: end -->
 
 Each count is the number of samples from a change of `slow` until every held sample is within 8 mV of its input again,
@@ -231,8 +241,8 @@ so 1 means that the first sample after the change is already there. In the mode-
 ## Input range and inputs outside it
 
 The input range is 0.5 to 1.3 V. The overrange bench holds `vin` at 0 V for one sample and at `vdd` for one, with 0.9 V
-between them. The first in-range sample after either is within 1.2 mV of its input at every corner in both modes (row
-overrange_recovery). A sample at the rails does stress the switches beyond the supply, by up to 8 % in the
+between them. The first in-range sample after either is within 0.6 mV of its input at every locked corner in both
+modes (row overrange_recovery). A sample at the rails does stress the switches beyond the supply, by up to 9 % in the
 bootstrapped switches and 21 % in the feedback switch's dummy (rows overrange_stress and overrange_sampler_stress,
 both open), so keep `vin` within its range in normal use.
 
@@ -240,13 +250,14 @@ both open), so keep `vin` within its range in normal use.
 
 | Corner | Fast mode | Slow mode |
 |---|---|---|
-| tt | 0.470 mA | 0.127 mA |
-| ss_cold | 0.446 mA | 0.121 mA |
-| ff_hot | 0.486 mA | 0.132 mA |
+| tt | 0.530 mA | 0.142 mA |
+| ss_cold | 0.502 mA | 0.136 mA |
+| ff_hot | 0.545 mA | 0.147 mA |
+| fs_hot | 0.533 mA | 0.142 mA |
 
 The current is the mean of `vdd` and `iref` over two periods, from the settle bench with the extracted core (rows
 supply_fast and supply_slow at tt; the other corners are read from the settle runs' logs of the CI run of revision
-e8f4c59).
+1e65a7e).
 
 ## Area
 
@@ -284,38 +295,41 @@ ff_hot and in slow mode, because each output step leaves a 3 mV overshoot and a 
 one-pole hold cannot show (rows model_settle and model_settle_slow, open, doc/attempts/model_settle.rst).
 
 <!-- model: begin -->
-Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision e8f4c59.
+Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision 1e65a7e.
 
-| Parameter | tt fast | ss_cold fast | ff_hot fast | tt slow | ss_cold slow | ff_hot slow |
-|---|---|---|---|---|---|---|
-| GBW (MHz) | 40.4 | 41.0 | 39.7 | 16.4 | 17.3 | 16.5 |
-| SR, rising (V/us) | 67.0 | 58.3 | 70.5 | 16.8 | 14.3 | 19.0 |
-| SR, falling (V/us) | 86.0 | 45.5 | 97.8 | 20.4 | 17.0 | 23.9 |
-| A0 (dB) | 76.8 | 77.9 | 74.6 | 77.3 | 77.8 | 76.0 |
-| Offset (mV) | -0.608 | -0.288 | -0.984 | -0.362 | -0.203 | -0.551 |
-| beta | 0.829 | 0.833 | 0.814 | 0.853 | 0.874 | 0.836 |
-| Settling, transistors (ns) | 34.0 | 34.6 | 35.4 | 92.3 | 93.1 | 91.5 |
-| Settling, model (ns) | 35.4 | 36.2 | 35.8 | 95.6 | 97.9 | 92.8 |
-| Hold delay (ns) | 1.19 | 1.71 | 0.940 | 1.19 | 1.71 | 0.940 |
-| Settling error, model against transistors (%) | 4.13 | 4.63 | 1.23 | 3.50 | 5.25 | 1.41 |
+| Parameter | tt fast | ss_cold fast | ff_hot fast | fs_hot fast | tt slow | ss_cold slow | ff_hot slow | fs_hot slow |
+|---|---|---|---|---|---|---|---|---|
+| GBW at 1 MHz (MHz) | 45.7 | 46.1 | 44.9 | 33.8 | 18.7 | 19.8 | 18.7 | 14.3 |
+| Closed hold loop, -3 dB (MHz) | 55.8 | 52.2 | 56.0 | 38.2 | 24.1 | 25.4 | 24.4 | 18.1 |
+| SR, rising (V/us) | 83.6 | 83.4 | 80.0 | 55.0 | 23.3 | 21.7 | 23.1 | 16.4 |
+| SR, falling (V/us) | 89.0 | 49.6 | 101.3 | 81.1 | 21.8 | 18.4 | 25.3 | 20.2 |
+| A0 (dB) | 78.2 | 79.7 | 75.3 | 71.6 | 77.7 | 78.5 | 76.0 | 74.0 |
+| Offset (mV) | -0.602 | -0.409 | -0.774 | -1.58 | -0.125 | -0.108 | -0.135 | -0.235 |
+| beta | 0.803 | 0.803 | 0.785 | 0.812 | 0.832 | 0.856 | 0.813 | 0.839 |
+| Settling, transistors (ns) | 25.4 | 23.6 | 28.4 | 31.9 | 73.4 | 73.4 | 71.6 | 88.7 |
+| Settling, model (ns) | 23.0 | 24.6 | 22.9 | 33.7 | 59.4 | 60.0 | 58.9 | 81.0 |
+| Hold delay (ns) | 1.19 | 1.71 | 0.941 | 1.50 | 1.19 | 1.71 | 0.941 | 1.50 |
+| Settling error, model against transistors (%) | 9.63 | 4.38 | 19.3 | 5.54 | 19.1 | 18.3 | 17.7 | 8.62 |
 <!-- model: end -->
 
 The model takes beta from the fast mode's divider in both modes, because its capacitances are one set. In slow mode
-the input pair's capacitance is lower and the transistors' beta is 0.02 to 0.04 higher, which the model does not see.
+the input pair's capacitance is lower and the transistors' beta is 0.03 to 0.05 higher, which the model does not see.
 
 ## Records by the model
 
 <!-- records: begin -->
-Typed out by records/datasheet_tables.py from `make model-records` at revision e8f4c59, with the parameters of the CI run of revision e8f4c59.
+Typed out by records/datasheet_tables.py from `make model-records` at revision 06d592d, with the parameters of the CI run of revision 1e65a7e.
 
 | Corner | SFDR, 4096 samples | Mode | Offset | Gain error | Deviation from a line | Largest held error |
 |---|---|---|---|---|---|---|
-| tt | 97.7 dB | fast | -0.07 mV | -0.025 % | 10.8 uV | 0.18 mV |
-| tt | 97.7 dB | slow | -0.05 mV | -0.016 % | 0.0 uV | 0.11 mV |
-| ss_cold | 94.0 dB | fast | -0.07 mV | -0.023 % | 16.1 uV | 0.18 mV |
-| ss_cold | 94.0 dB | slow | -0.05 mV | -0.015 % | 0.0 uV | 0.11 mV |
-| ff_hot | 97.9 dB | fast | -0.09 mV | -0.032 % | 10.9 uV | 0.23 mV |
-| ff_hot | 97.9 dB | slow | -0.06 mV | -0.019 % | 0.0 uV | 0.14 mV |
+| tt | 146.0 dB | fast | -0.05 mV | -0.015 % | 0.0 uV | 0.11 mV |
+| tt | 146.0 dB | slow | -0.05 mV | -0.016 % | 0.0 uV | 0.11 mV |
+| ss_cold | 137.3 dB | fast | -0.04 mV | -0.013 % | 0.1 uV | 0.09 mV |
+| ss_cold | 137.3 dB | slow | -0.04 mV | -0.015 % | 0.0 uV | 0.10 mV |
+| ff_hot | 146.0 dB | fast | -0.07 mV | -0.022 % | 0.0 uV | 0.15 mV |
+| ff_hot | 146.0 dB | slow | -0.06 mV | -0.020 % | 0.0 uV | 0.14 mV |
+| fs_hot | 99.6 dB | fast | -0.10 mV | -0.035 % | 8.4 uV | 0.25 mV |
+| fs_hot | 99.6 dB | slow | -0.07 mV | -0.025 % | 0.0 uV | 0.17 mV |
 <!-- records: end -->
 
 ![Spectrum of the held samples at tt](plots/spectrum_tt.png)
@@ -328,7 +342,7 @@ after 8 periods of lead-in, each input taken when `clk` rises and read 0.1 ns be
 samples from 0.5 to 1.3 V in each mode, and the offset and gain error are those of a straight line fitted to the held
 values, with the offset given at 0.9 V. The model has no distortion of its own, so its spectrum shows only the
 settling left when the ADC opens, and its static transfer shows only finite gain and the offset residue. Neither
-includes charge injection, which sets most of the transistors' held error of up to 1.2 mV (rows function and
+includes charge injection, which sets most of the transistors' held error of up to 0.6 mV (rows function and
 function_typical).
 
 ## Views and runs
