@@ -9,7 +9,7 @@ tighter simulator tolerance and with inputs outside the range (R13 to R17), and 
 the datasheet were then run at crossings of the ranges, under mismatch, against an independent noise estimate and
 with supplies and inputs that a system can apply by mistake (R23 to R33). R23 to R27 and R33 came with the resized
 and redrawn core. R28 to R32 concern the model, the switches and power-up, are not repaired yet and are not in this
-table. The last column names the test or run that covers each finding.
+table; each stands in signoff/pending. The last column names the test or run that covers each finding.
 
 .. list-table::
    :header-rows: 1

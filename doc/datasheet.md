@@ -358,13 +358,18 @@ function_typical).
 
 ## Open items
 
-The rows below are missed and stand in signoff/pending with their recorded attempts. No release can be cut while they
-are open, except a row that three recorded attempts show out of reach.
+The items below stand in signoff/pending with their reasons and recorded attempts. The figures are from the CI run of
+revision 1e65a7e with the extracted core, over the four locked corners and, for the crossings' rows, the 24 crossings.
+No release can be cut while they are open, except a row that three recorded attempts show out of reach.
 
 | Item | Figure | Record |
 |---|---|---|
-| stress | up to 102.8 % of the supply in the bootstrapped switches | doc/attempts/stress.rst |
-| sampler_stress | up to 102.9 % in the feedback switch's dummy | doc/attempts/sampler_stress.rst |
-| overrange_stress, overrange_sampler_stress | up to 108.3 % and 121.3 % with inputs at the rails | doc/attempts/overrange.rst |
-| gain_headroom (crossings) | 67.2 dB at fs, 1.62 V, 85 C, against the 72 dB budget | doc/attempts/gain_headroom.rst |
+| stress | up to 101.1 % of the supply in the bootstrapped switches (100.6 to 101.1 % at every crossing) | doc/attempts/stress.rst |
+| sampler_stress | up to 102.4 % in the feedback switch's dummy (101.4 to 102.7 % at every crossing) | doc/attempts/sampler_stress.rst |
+| overrange_stress, overrange_sampler_stress | up to 109.0 % and 120.8 % with inputs at the rails | doc/attempts/overrange.rst |
+| gain_headroom (crossings) | 67.9 dB at fs, 1.62 V, 85 C with `vout` at 1.3 V, against the 72 dB budget | doc/attempts/gain_headroom.rst |
+| noise (the design's target) | 380.8 uV rms at tt in fast mode, against 300 uV | doc/attempts/noise.rst |
+| model_settle, model_settle_slow | the model up to 19.3 % from the transistors in fast mode and 19.1 % in slow mode, against 10 % | doc/attempts/model_settle.rst |
 | bootstrap_power_up | up to 1.03 V of junction forward bias during the supply ramp | signoff/pending |
+| mim_plate_coupling (a tool item) | Magic counts 36.9 fF of Cc's plates twice; without it the sample loop keeps 62.7 deg at tt, 1.8 V, 85 C with the passives low, against the design's 63 deg | doc/layout.rst |
+| The design review's R28 to R32 | not repaired yet: the model scored on both holds, the model testbench's hold-off check, a fast supply ramp at start-up, the sampler's stress on the first hold, absolute ratings | signoff/pending |
