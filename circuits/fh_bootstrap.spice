@@ -1,5 +1,5 @@
 * Bootstrapped NMOS switch
-.subckt fh_bootstrap vdd vss in out on onb
+.subckt fh_bootstrap vdd vss in out on onb clock_high
 
 * Pass the signal, p-well on bot
 XMswitch in gate out bot sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 127 Ohm at ss_cold, in 1.3 V
@@ -13,13 +13,19 @@ XMhold drive gate bot bot sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0
 
 * Drive the control node from the clock
 XMstart drive on bot bot sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drive low in 0.1 ns
-XMrelease drive on vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overpowers XMhold at turn-off
+XMrelease drive on clock_high clock_high sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ overpowers XMhold at turn-off
 
 * Reset and recharge the boost capacitor
 * At turn-off with in high, XMreset pulls bot down against XMfollow before XMdischarge can conduct,
 * so top and gate fall with bot instead of being discharged from above vdd.
-XMreset bot onb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers XMfollow at turn-off
+XMreset bot onb floor vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers XMfollow at turn-off
 XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top back at vdd within 5 ns
+* Rest bot on a floor of its own a little above vss
+* Each switch resets into its own floor, which is quiet again by the time the switch closes, so the boost
+* keeps nearly the whole supply while no device holds a full supply between gate and top.
+XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 30 to 60 mV with the bleed and the resets
+XMbleed clock_high clock_high floor vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 3 uA, the floor with the clock stopped and the load that sets clock_high
+XMreservoir vdd floor vdd vdd sky130_fd_pr__pfet_01v8 L=12 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4 pF takes a reset with a 60 mV bump
 XCboost top bot sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ boost ratio 0.82 to 0.87
 
 * Couple the clock edges

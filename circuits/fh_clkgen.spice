@@ -1,6 +1,16 @@
 * Non-overlapping clock generator
 * Typed out by circuits/gen_clkgen.py; change the script, not this file
-.subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b
+.subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b clock_high body_low
+
+* make the clock rails
+* The lines of the boosted switches rise to clock_high, a little below vdd, because a gate held at vdd
+* against a body at vss reads above the supply at every edge that couples into it.
+XRhigh vdd clock_high vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 60 to 150 mV with the floors' bleeds and the edges
+XMreservoir_high vss clock_high vss vss sky130_fd_pr__nfet_01v8 L=12 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4 pF for the rising edges
+
+XRbody body_low vss vss sky130_fd_pr__res_high_po W=0.35 L=40 $ about 36 kOhm, about 60 mV with its bleed
+XMbleed_body body_low vss vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.6 uA from vdd, apart from the clock rail so that no edge reaches it
+XMreservoir_body vdd body_low vdd vdd sky130_fd_pr__pfet_01v8 L=12 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4 pF, nothing but a p-well draws from it
 
 * invert the clock
 XM1 clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
@@ -18,6 +28,8 @@ XM9 hold_n p1e_seen hold_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.
 XM10 hold_stack sample_done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair, twice the single nfet
 
 * drive p1e and p1eb from the clock
+* These two swing rail to rail, because a step of a clock rail would reach the top plate through the
+* feedback switch and its dummy while the output settles. Their devices sit on body_low instead.
 * Each output stage has split gates. The skewed predrivers switch on the incoming driver device
 * before the outgoing one lets go, so gate coupling cannot push the output far past a rail.
 XM11 early clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the nfet for equal edges
@@ -66,13 +78,13 @@ XM45 p1_ngate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 XM46 p1_ngate late vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
 XM47 p1_pgate late vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
 XM48 p1_pgate late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM49 p1 p1_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM49 p1 p1_pgate clock_high vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
 XM50 p1 p1_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 XM51 p1b_ngate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
 XM52 p1b_ngate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
 XM53 p1b_pgate late_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
 XM54 p1b_pgate late_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM55 p1b p1b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM55 p1b p1b_pgate clock_high vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
 XM56 p1b p1b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 
 * drive p2 and p2b
@@ -84,13 +96,13 @@ XM61 p2_ngate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 XM62 p2_ngate hold vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
 XM63 p2_pgate hold vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
 XM64 p2_pgate hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM65 p2 p2_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM65 p2 p2_pgate clock_high vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
 XM66 p2 p2_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 XM67 p2b_ngate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
 XM68 p2b_ngate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
 XM69 p2b_pgate hold_pass vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last
 XM70 p2b_pgate hold_pass vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast fall, pull-up starts first
-XM71 p2b p2b_pgate vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
+XM71 p2b p2b_pgate clock_high vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 fF edge in about 0.15 ns
 XM72 p2b p2b_ngate vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF edge in about 0.15 ns
 
 * delay the feedback

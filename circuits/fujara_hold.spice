@@ -8,14 +8,14 @@
 .subckt fujara_hold_open vdd vss vin vout vref iref clk slow aout
 
 * clocks
-Xclocks vdd vss clk p1 p1b p1e p1eb p2 p2b fh_clkgen
+Xclocks vdd vss clk p1 p1b p1e p1eb p2 p2b clock_high body_low fh_clkgen
 
 * input and flip switches
-Xinput vdd vss vin bot p1 p1b fh_bootstrap
-Xflip vdd vss vout bot p2 p2b fh_bootstrap
+Xinput vdd vss vin bot p1 p1b clock_high fh_bootstrap
+Xflip vdd vss vout bot p2 p2b clock_high fh_bootstrap
 
 * sampling capacitor and feedback switch
-Xsampler vdd vss bot top vout p1e p1eb fh_sampler
+Xsampler vdd vss bot top vout p1e p1eb body_low fh_sampler
 
 * amplifier and bias
 Xcore vdd vss iref slow vref top aout fh_core

@@ -26,14 +26,26 @@ def tgate(a, y):
     return [dev("n", y, "vdd", a, 0.5, 0.15, "always on, delay of one small inverter"),
             dev("p", y, "vss", a, 1, 0.15, "always on, delay of one small inverter")]
 
-def stage(a, out, wn, wp, load):
+def stage(a, out, wn, wp, load, high="clock_high"):
     gn, gp = out + "_ngate", out + "_pgate"
     return [dev("p", gn, a, "vdd", 1, 0.15, "fast rise, pull-down starts first"),
             dev("n", gn, a, "vss", 0.42, 0.5, "slow fall, pull-down lets go last"),
             dev("p", gp, a, "vdd", 0.42, 0.5, "slow rise, pull-up lets go last"),
             dev("n", gp, a, "vss", 0.5, 0.15, "fast fall, pull-up starts first"),
-            dev("p", out, gp, "vdd", wp, 0.15, f"{load} fF edge in about 0.15 ns"),
+            dev("p", out, gp, high, wp, 0.15, f"{load} fF edge in about 0.15 ns"),
             dev("n", out, gn, "vss", wn, 0.15, f"{load} fF edge in about 0.15 ns")]
+
+def rails():
+    """The high rail of the switch clocks, a little below vdd, and a quiet low level for the top-plate devices."""
+    mos = lambda name, kind, d, g, s, b, w, l, why: (
+        f"XM{name} {d} {g} {s} {b} sky130_fd_pr__{kind}fet_01v8 L={l:g} W={w:g} nf=1 "
+        f"ad={0.29 * w:g} as={0.29 * w:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g} $ {why}")
+    return ["XRhigh vdd clock_high vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 60 to 150 mV with the floors' bleeds and the edges",
+            mos("reservoir_high", "n", "vss", "clock_high", "vss", "vss", 20, 12, "2.4 pF for the rising edges"),
+            "",
+            "XRbody body_low vss vss sky130_fd_pr__res_high_po W=0.35 L=40 $ about 36 kOhm, about 60 mV with its bleed",
+            mos("bleed_body", "p", "body_low", "vss", "vdd", "vdd", 0.42, 6, "about 1.6 uA from vdd, apart from the clock rail so that no edge reaches it"),
+            mos("reservoir_body", "p", "vdd", "body_low", "vdd", "vdd", 20, 12, "2.4 pF, nothing but a p-well draws from it")]
 
 def slow(a, y, l, what):
     return inv(a, y, 0.42, 0.84, l, f"long channel sets {what}", f"long channel sets {what}")
@@ -48,7 +60,13 @@ def slow_rise(a, y, l, what):
 
 out = ["* Non-overlapping clock generator",
        "* Typed out by circuits/gen_clkgen.py; change the script, not this file",
-       ".subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b", ""]
+       ".subckt fh_clkgen vdd vss clk p1 p1b p1e p1eb p2 p2b clock_high body_low", ""]
+
+out += ["* make the clock rails",
+        "* The lines of the boosted switches rise to clock_high, a little below vdd, because a gate held at vdd",
+        "* against a body at vss reads above the supply at every edge that couples into it."]
+out += rails()
+out += [""]
 
 out += ["* invert the clock"]
 out += inv("clk", "clk_bar", 0.5, 1, 0.15, "small load on the clk pin", "twice the nfet for equal edges")
@@ -61,12 +79,14 @@ out += nand("p1e_seen", "sample_done", "hold_n", "hold_stack")
 out += [""]
 
 out += ["* drive p1e and p1eb from the clock",
+        "* These two swing rail to rail, because a step of a clock rail would reach the top plate through the",
+        "* feedback switch and its dummy while the output settles. Their devices sit on body_low instead.",
         "* Each output stage has split gates. The skewed predrivers switch on the incoming driver device",
         "* before the outgoing one lets go, so gate coupling cannot push the output far past a rail."]
 out += inv("clk", "early", 0.8, 1.6, 0.15, "drives the p1e stage", "twice the nfet for equal edges")
 out += tgate("clk", "early_pass")
-out += stage("early", "p1e", 2, 4, 45)
-out += stage("early_pass", "p1eb", 1.5, 3, 30)
+out += stage("early", "p1e", 2, 4, 45, "vdd")
+out += stage("early_pass", "p1eb", 1.5, 3, 30, "vdd")
 out += [""]
 
 out += ["* sense p1e at its pin",
