@@ -42,3 +42,43 @@ and that cost 6 ns of settling in the gain attempts (attempt 1 of doc/attempts/g
 fast mode then reads 101.6 % at ss_cold, 101.7 % at tt and 101.6 % at ff_hot, and in slow mode 102.9 % at ss_cold. The
 row stands in signoff/pending with these figures. What is left is partly the dip and partly the clock lines' overshoot,
 which sets 101.1 % with ``vref`` at 0.65 V.
+
+The top plate's lowest point in range
+-------------------------------------
+
+Once the clock lines' high level sits below ``vdd`` by a margin, the dummy reads ``vdd`` less that margin less the top
+plate's lowest point, so the row is met while the top plate stays above about ``vss``. The settle bench at revision
+1480f92 (extracted core, deck rerun with the plates written out) gives these lowest points.
+
+=========  ==================  ==================  ===========================
+Corner     Fast mode, V        Slow mode, V        sampler_stress_pct, fast, %
+=========  ==================  ==================  ===========================
+tt         0.038               -0.013              102.05
+ss_cold    -0.004              -0.034              102.11
+ff_hot     0.069               not run             101.87
+fs_hot     0.028               not run             101.46
+=========  ==================  ==================  ===========================
+
+The slow mode at tt reads 102.38 % and at ss_cold 102.18 %. The lowest point follows the flip of a 1.3 V sample by
+about 1.5 ns. The flip first lifts ``vout`` by the charge that Cs brings, and the output stage pulls it back through Cc
+below ``vref`` (by 27 mV at ss_cold) before the slew sets in. From the flip on, the top plate's charge is fixed and the bottom
+plate sits on ``vout``, so the top plate is ``vref`` less 0.8 of the sample minus ``vout`` at that moment, whatever the
+bottom plate did before. In slow mode the amplifier turns later and the dip is 30 to 50 mV deeper.
+
+Attempt 4 adds a 3 by 3 um MIM capacitor from p1b to the bottom plate. When the input switch opens it pulls the bottom
+plate down by about 0.1 V and the floating top plate by 85 mV (ss_cold), and p1b rising lifts both back by about 60 mV.
+The flip then undoes it, as above. It ran the settle bench in fast mode with the extracted core on a copy of revision
+1480f92 with its patch beside this file applied.
+
+=====================  ======================  ======================  ======================  =====================
+Attempt                Top plate, lowest, V    sampler_stress_pct, %   stress_pct, %           error_mv
+=====================  ======================  ======================  ======================  =====================
+Revision 1480f92       0.038, -0.004           102.05, 102.11          100.79, 101.04          0.49, 0.17
+4, p1b to bottom       0.033, -0.015           102.10, 102.13          102.36, 102.64          0.43, 0.16
+=====================  ======================  ======================  ======================  =====================
+
+Each cell gives tt and ss_cold in that order. The top plate reads 5 to 11 mV lower, because the amplifier enters the
+flip from a different point, and the extra load on p1b raises the bootstrapped switches' stress by 1.6 %. Not adopted.
+The in-range dip can be lifted only by a ``vout`` that stays at or above ``vref`` through the flip, or by a slower flip,
+which the first attempt here shows costs settling. It stands in signoff/pending with the row, and the overrange dip,
+which is ten times deeper, is analysed in the attempts on the overrange stress rows.
