@@ -155,8 +155,10 @@ The top plate floats when the flip switch closes, so after a 1.3 V sample it dip
 feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a sample
 at `vdd` the same dip is deeper, and when p1e closes the output, above what the feedback switch passes, drags the top
 plate up for nanoseconds, so the bottom plate rises above `vdd` while it floats between p2 and p1
-(doc/failures/overrange-bottom-plate-kick.rst). Three and four attempts are recorded in doc/attempts/sampler_stress.rst
-and doc/attempts/overrange.rst. The cure needs a change to the sampling network, and the rows stand in signoff/pending.
+(doc/failures/overrange-bottom-plate-kick.rst). Four and seven attempts are recorded in doc/attempts/sampler_stress.rst
+and doc/attempts/overrange.rst. The overrange rows are out of reach in the present sampling network: the top plate stays
+above `vss` only for samples below about 1.35 V, and the held output would need a limit about 0.15 V below `vdd` that
+leaves 1.3 V untouched at every corner, which no clamp set by a threshold gives. The rows stand in signoff/pending.
 
 The noise row is the design's own target, not a limit of the specification. The resize brought the sampled noise at tt
 in fast mode from 495 to 381 uV rms. Seven attempts are recorded in doc/attempts/noise.rst: 300 uV needs Cc near 1.4 pF
