@@ -102,26 +102,31 @@ noise: check-generated
 	$(PYTHON) records/noise_table.py
 
 # Corners of the start-up and mode-change tables
-# Each run keeps its own log with its exit status, because the next run empties the bench's folder, and the table marks a failed run.
+# Each run keeps its own log with its exit status and a copy of its folder, because the next run empties the bench's
+# folder, and the table marks a failed run.
 TRANSIENT_CORNERS := tt ss_cold ff_hot fs_hot
 
-# Run the start-up bench at every corner in both modes and tabulate it
+# Run the start-up bench at every corner in both modes, each with its 10 ns and 1 us supply ramps, and tabulate it
 startup: check-generated
-	mkdir -p build/transient
+	rm -rf build/transient/startup
+	mkdir -p build/transient/startup
 	for corner in $(TRANSIENT_CORNERS); do for slow in 0 1; do \
 	  echo "startup: $$corner slow=$$slow"; \
 	  signoff sim $(CONFIG) startup --corner $$corner --at slow=$$slow > build/transient/startup_$${corner}_slow$$slow.log 2>&1; \
 	  echo "exit $$?" >> build/transient/startup_$${corner}_slow$$slow.log; \
+	  cp -r build/signoff/fujara_hold.sim.startup/spec/startup/. build/transient/startup/ 2>/dev/null || true; \
 	done; done
 	$(PYTHON) records/transient_table.py startup
 
 # Run the mode-change bench, fast to slow and back, at every corner and tabulate it
 mode_change: check-generated
-	mkdir -p build/transient
+	rm -rf build/transient/mode_change
+	mkdir -p build/transient/mode_change
 	for corner in $(TRANSIENT_CORNERS); do \
 	  echo "mode_change: $$corner"; \
 	  signoff sim $(CONFIG) mode_change --corner $$corner > build/transient/mode_change_$$corner.log 2>&1; \
 	  echo "exit $$?" >> build/transient/mode_change_$$corner.log; \
+	  cp -r build/signoff/fujara_hold.sim.mode_change/spec/mode_change/. build/transient/mode_change/ 2>/dev/null || true; \
 	done
 	$(PYTHON) records/transient_table.py mode_change
 

@@ -233,6 +233,10 @@ def probes(circuits):
     lines += ["", "* Each junction source gives the forward bias of the source and drain diffusions to the body,",
               "* or of a well diode, in volts"]
     lines += junctions(bootstrap, "fh_bootstrap", top, 2, "junction")
+
+    # Forward bias of the feedback switch's and dummy's diffusions, which dip below vss with the top plate or vout
+    lines += ["", "* The same for the feedback switch and its dummy"]
+    lines += junctions(sampler, "fh_sampler", top, 1, "sampler_junction")
     return "\n".join(lines) + "\n"
 
 

@@ -1,11 +1,12 @@
 * Start-up from a supply ramp
 .include ../circuits/fujara_hold.spice
 .include startup_sources.inc
+.include stress_probes.inc
 
-* The supply rises over 1 us, and vin and clk start when it is within 1 %.
-.param slow=0
+* The supply rises over ramp, 10 ns or 1 us in the sign-off rows, and vin and clk start when it is within 1 %.
+.param slow=0 ramp=1u
 .param half={50n*(1+3*slow)}
-.param ramp=1u t0={0.99*ramp} powered=0 edge=0.2n gate=0.3n
+.param t0={0.99*ramp} powered=0 edge=0.2n gate=0.3n
 
 .include supplies.inc
 
@@ -18,7 +19,7 @@ Xdut vdd 0 vin vout vref iref clk slow fujara_hold
 .include adc.inc
 
 .tran 0.1n {t_end+10n}
-.save v(vdd) v(vout) v(adc) v(adcn) v(clk) v(vin_source)
+.save v(vdd) v(vout) v(adc) v(adcn) v(clk) v(vin_source) v(sampler_stress) v(junction) v(sampler_junction)
 
 .control
 run
@@ -33,6 +34,11 @@ meas tran supply_on when v(vdd)=$&v99 rise=1
 meas tran first_rise when v(clk)=$&vhalf rise=1
 meas tran vout_peak_ramp max v(vout) from=0 to=$&supply_on
 meas tran vout_peak max v(vout) from=0 to=$&first_rise
+
+* take the switches' worst junction forward bias over the whole run, and the sampler's stress from the first hold on
+meas tran bootstrap_junction_peak max v(junction)
+meas tran sampler_junction_peak max v(sampler_junction)
+meas tran sampler_stress_peak max v(sampler_stress) from=$&first_rise
 
 * hold each ADC sample against the input it took
 let periods = 12
@@ -51,7 +57,11 @@ while k < periods
   meas tran held find v(adc) at=$&before_open
   meas tran sampled find v(vin_source) at=$&rise_time
   let miss = abs(held - sampled)
-  echo "sample $&count: held $&held V, input $&sampled V, ADC open at $&open_time s"
+  let miss_mv = miss*1e3
+  if k eq 0
+    let first_sample_error = miss
+  end
+  echo "sample $&count: held $&held V, input $&sampled V, error $&miss_mv mV, ADC open at $&open_time s"
   if first eq 0
     if miss < band
       let first = count
@@ -67,6 +77,19 @@ while k < periods
   let k = k + 1
 end
 
+* report the junctions and the stress, which hold whether start-up ends or not
+let startup_junction_v = bootstrap_junction_peak
+if sampler_junction_peak > startup_junction_v
+  let startup_junction_v = sampler_junction_peak
+end
+let startup_bootstrap_junction_v = bootstrap_junction_peak
+let startup_sampler_junction_v = sampler_junction_peak
+let startup_sampler_stress_pct = sampler_stress_peak
+echo "startup_junction_v = $&startup_junction_v"
+echo "startup_bootstrap_junction_v = $&startup_bootstrap_junction_v"
+echo "startup_sampler_junction_v = $&startup_sampler_junction_v"
+echo "startup_sampler_stress_pct = $&startup_sampler_stress_pct"
+
 * report the first sample within the band
 if first eq 0
   echo "Error: no sample of the $&periods came within $&band V of its input"
@@ -76,11 +99,13 @@ else
   let vout_peak_ramp_v = vout_peak_ramp
   let vout_peak_v = vout_peak
   let startup_worst_after_mv = worst_after*1e3
+  let startup_first_sample_mv = first_sample_error*1e3
   echo "startup_ns = $&startup_ns"
   echo "startup_samples = $&startup_samples"
   echo "vout_peak_ramp_v = $&vout_peak_ramp_v"
   echo "vout_peak_v = $&vout_peak_v"
   echo "startup_worst_after_mv = $&startup_worst_after_mv"
+  echo "startup_first_sample_mv = $&startup_first_sample_mv"
 end
 .endc
 .end

@@ -10,28 +10,37 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOGS = ROOT / "build" / "transient"
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 
-# Runs of each bench: log name, where, command arguments and the columns it fills
+# Runs of each bench: log name, where, command arguments, the start of its summary line and the columns it fills
+RAMPS = ["10n", "1u"]
 BENCHES = {
     "startup": {
         "title": "Start-up",
-        "runs": [(f"startup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode",
-                  f"startup --corner {corner} --at slow={slow}")
-                 for corner in CORNERS for slow in (0, 1)],
+        "runs": [(f"startup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode, {ramp}s ramp",
+                  f"startup --corner {corner} --at slow={slow}", f"startup {corner} ramp={ramp} slow={slow}.0")
+                 for corner in CORNERS for slow in (0, 1) for ramp in RAMPS],
         "columns": [("startup_ns", "Start-up (ns)", "{:.1f}"),
                     ("startup_samples", "Samples", "{:.0f}"),
+                    ("startup_first_sample_mv", "First sample error (mV)", "{:.1f}"),
                     ("vout_peak_ramp_v", "vout peak in the ramp (V)", "{:.3f}"),
                     ("vout_peak_v", "vout peak to the first hold (V)", "{:.3f}"),
-                    ("startup_worst_after_mv", "Worst error after (mV)", "{:.2f}")],
-        "about": "The supply ramps from 0 to its corner level in 1 us, with `iref`, `vref` and `slow`. `vin` (1 kOhm) "
-                 "steps in and `clk` starts at the mode's rate when `vdd` is within 1 %. The input alternates between "
-                 "1.3 and 0.5 V, so every sample is a full step. Start-up is the time from `vdd` within 1 % to the "
-                 "ADC opening that ends the first sample held within 8 mV of its input. The output's peak is taken "
-                 "over the ramp, and up to the first `clk` rise. The worst error after start-up is over the remaining "
-                 "samples of the twelve.",
+                    ("startup_worst_after_mv", "Worst error after (mV)", "{:.2f}"),
+                    ("startup_junction_v", "Junction bias (V)", "{:.3f}"),
+                    ("startup_sampler_stress_pct", "Sampler stress (%)", "{:.1f}")],
+        "about": "The supply ramps from 0 to its corner level in 10 ns or 1 us, with `iref`, `vref` and `slow`. "
+                 "`vin` (1 kOhm) steps in and `clk` starts at the mode's rate when `vdd` is within 1 %. The input "
+                 "alternates between 1.3 and 0.5 V, so every sample is a full step. Start-up is the time from `vdd` "
+                 "within 1 % to the ADC opening that ends the first sample held within 8 mV of its input. The "
+                 "output's peak is taken over the ramp, and up to the first `clk` rise. The worst error after "
+                 "start-up is over the remaining samples of the twelve. The junction bias is the largest forward "
+                 "bias of any well or diffusion junction in both bootstrapped switches and in the feedback switch "
+                 "and its dummy over the whole run, and the sampler stress is the largest terminal-pair voltage of "
+                 "the feedback switch and its dummy from the first hold on, as a share of the supply. The last "
+                 "column names the rows that the run's sign-off log reports missed at that corner and mode.",
     },
     "mode_change": {
         "title": "Mode change",
-        "runs": [(f"mode_change_{corner}", corner, f"mode_change --corner {corner}") for corner in CORNERS],
+        "runs": [(f"mode_change_{corner}", corner, f"mode_change --corner {corner}", f"mode_change {corner}")
+                 for corner in CORNERS],
         "columns": [("mode_samples_to_slow", "Samples to slow", "{:.0f}"),
                     ("mode_first_error_to_slow_mv", "First error to slow (mV)", "{:.2f}"),
                     ("mode_samples_to_fast", "Samples to fast", "{:.0f}"),
@@ -44,21 +53,23 @@ BENCHES = {
 }
 
 
-def read_run(bench, name, columns):
-    """Figures of one run, or the reason it failed."""
+def read_run(summary_start, name, columns):
+    """Figures of one run and the rows its log reports missed, or None and the reason it failed."""
     log = LOGS / f"{name}.log"
     if not log.exists():
         return None, "no log"
     text = log.read_text()
 
     # Check the exit status and the netlist
+    # signoff sim exits non-zero when a row is missed, so only an exit with no missed row is a failed run.
     status = re.search(r"^exit (\d+)$", text, re.M)
     if not status:
         return None, "no exit status"
     error = re.search(r"Error: (.*?)(; see .*)?$", text, re.M)
     if error:
         return None, error[1]
-    if status[1] != "0":
+    missed = sorted(set(re.findall(r"^row (\w+), missed", text, re.M)))
+    if status[1] != "0" and not missed:
         return None, f"exit {status[1]}"
     netlist = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", text, re.M)
     if not netlist:
@@ -67,7 +78,7 @@ def read_run(bench, name, columns):
         return None, "fh_core simulated as its schematic"
 
     # Read the printed figures
-    summary = re.search(rf"^{bench} [^:]*: (.*)$", text, re.M)
+    summary = re.search(rf"^{re.escape(summary_start)}: (.*)$", text, re.M)
     printed = dict(re.findall(r"(\w+)=([^,\s]+)", summary[1])) if summary else {}
     figures = {}
     for key, _, _ in columns:
@@ -78,7 +89,7 @@ def read_run(bench, name, columns):
         if not math.isfinite(value):
             return None, f"{key} is {printed[key]}"
         figures[key] = value
-    return figures, None
+    return figures, missed
 
 
 def main(argv):
@@ -88,26 +99,29 @@ def main(argv):
         if bench not in BENCHES:
             sys.exit(f"transient_table.py: no bench {bench}")
         spec = BENCHES[bench]
-        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command"]
+        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command", "Rows missed"]
         rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
 
         # Fill one row for each run
-        for name, where, arguments in spec["runs"]:
-            figures, reason = read_run(bench, name, spec["columns"])
+        for name, where, arguments, summary_start in spec["runs"]:
+            figures, found = read_run(summary_start, name, spec["columns"])
             if figures is None:
-                print(f"transient_table.py: {bench} at {where} failed: {reason}")
+                print(f"transient_table.py: {bench} at {where} failed: {found}")
                 failed.append(f"{bench} at {where}")
-                cells = [f"**failed**: {reason}"] + [""] * (len(spec["columns"]) - 1)
+                cells = [f"**failed**: {found}"] + [""] * (len(spec["columns"]) - 1)
+                missed = ""
             else:
                 print(f"transient_table.py: {bench} at {where} read")
                 cells = [form.format(figures[key]) for key, _, form in spec["columns"]]
+                missed = ", ".join(found) or "none"
             command = f"`signoff sim signoff/fujara_hold.toml {arguments}`"
-            rows.append("| " + " | ".join([where] + cells + [command]) + " |")
+            rows.append("| " + " | ".join([where] + cells + [command, missed]) + " |")
 
         # Write the table
         text = [f"# {spec['title']}", "", spec["about"], "",
                 "Every figure is from the extracted core (Magic's extraction of `fh_core`, capacitance only) with "
-                "the schematics of the other blocks. Each run's log is in build/transient, named after the bench, the corner and the mode.", "", *rows, ""]
+                "the schematics of the other blocks. Each run's log is in build/transient, named after the bench, the corner and the mode, "
+                "and each run's folder is kept beside it under the bench's name.", "", *rows, ""]
         out = LOGS / f"{bench}.md"
         out.write_text("\n".join(text))
         print(f"transient_table.py: wrote {out.relative_to(ROOT)}")
