@@ -7,7 +7,7 @@ XMfollow in gate bot bot sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58
 XMlift in on bot bot sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ keeps bot above vss while gate charges
 
 * Switch the gate between top and bot
-XMboost gate drive top top sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow enough that XMlift catches bot
+XMboost gate drive top well sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow enough that XMlift catches bot
 XMdischarge gate drive bot bot sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate to bot in 0.1 ns
 XMhold drive gate bot bot sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to XMrelease
 
@@ -19,7 +19,7 @@ XMrelease drive on clock_high clock_high sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf
 * At turn-off with in high, XMreset pulls bot down against XMfollow before XMdischarge can conduct,
 * so top and gate fall with bot instead of being discharged from above vdd.
 XMreset bot onb floor vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers XMfollow at turn-off
-XMcharge top gate vdd top sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top back at vdd within 5 ns
+XMcharge top gate vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top back at vdd within 5 ns
 * Rest bot on a floor of its own a little above vss
 * Each switch resets into its own floor, which is quiet again by the time the switch closes, so the boost
 * keeps nearly the whole supply while no device holds a full supply between gate and top.
@@ -27,6 +27,15 @@ XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 30 
 XMbleed clock_high clock_high floor vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 3 uA, the floor with the clock stopped and the load that sets clock_high
 XMreservoir vdd floor vdd vdd sky130_fd_pr__pfet_01v8 L=12 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4 pF takes a reset with a 60 mV bump
 XCboost top bot sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ boost ratio 0.82 to 0.87
+
+* Hold the n-well of XMcharge and XMboost at the higher of vdd and top
+* top lags vdd at power-up and while it recharges, so a well on top would be forward-biased by XMcharge's source.
+* The cross-coupled pair settles the well when top and vdd are a threshold apart, and the clocked pair moves it
+* with the switch, so it follows top at turn-on and comes down with the gate at turn-off.
+XMwellvdd well top vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well to vdd while top lags vdd
+XMwelltop well vdd top well sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well to top once top is well above vdd
+XMwellon well drive top well sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ well follows top as it boosts
+XMwelloff well gate vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ well down with the gate in 0.1 ns, 110 % stress at W=1
 
 * Couple the clock edges
 XCbalance onb drive sky130_fd_pr__cap_mim_m3_1 W=1 L=1 $ cancels the on feedthrough into drive
@@ -38,5 +47,5 @@ XCkick on gate sky130_fd_pr__cap_mim_m3_1 W=1.5 L=1.5 $ 0.2 V gate kick on each 
 * kit divides the pw2dn series resistance (9e-10) by area, which stalls ngspice above about 1e-4 um2.
 XDpwell bot vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=93 $ p-well of about 60 um2 with a 32 um edge, as equivalent perimeter
 XDdeep vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=140 perim=48 $ deep n-well under the p-well, about 10 um by 14 um
-XDnwell vss top sky130_fd_pr__model__parasitic__diode_ps2dn area=24 perim=20 $ n-well of the two PMOS on top, about 4 um by 6 um
+XDnwell vss well sky130_fd_pr__model__parasitic__diode_ps2dn area=48 perim=28 $ n-well of the six PMOS on well, about 6 um by 8 um
 .ends fh_bootstrap
