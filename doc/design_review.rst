@@ -150,9 +150,10 @@ table; each stands in signoff/pending. The last column names the test or run tha
      - During the supply ramp the n-well of each boost capacitor's charging PMOS lags ``vdd`` by up to 0.78 V, so its
        p+ source forward-biases the well at every power-up.
      - high
-     - Measured, not yet mended: the settle bench prints ``bootstrap_power_up_v`` (0.91 V at tt with the new clock
-       order), and the item stands in signoff/pending until the switch is reworked with the stress row.
-     - settle bench (``bootstrap_power_up_v``)
+     - The n-well now follows the higher of ``vdd`` and the top plate, and ``bootstrap_power_up_v`` reads 0.60 V at tt
+       (0.91 V before). The p-well while the clock lines float during the ramp is not mended, so the item stands in
+       signoff/pending (doc/failures/bootstrap-well-power-up.rst).
+     - settle bench (``bootstrap_power_up_v``), start-up bench (row startup_junction)
    * - R18
      - XM6 runs at the density of XM5, and the ss, 1.62 V, 85 C case was in no budget line or crossing.
      - medium

@@ -145,18 +145,19 @@ def noise_rows():
 def transient_rows(bench, cells):
     spec = transient_table.BENCHES[bench]
     lines = []
-    for name, where, _ in spec["runs"]:
-        figures, reason = transient_table.read_run(bench, name, spec["columns"])
+    for name, where, _, summary_start in spec["runs"]:
+        figures, found = transient_table.read_run(summary_start, name, spec["columns"])
         if figures is None:
-            raise TableError(f"{bench} at {where}: {reason}; run make {bench}")
+            raise TableError(f"{bench} at {where}: {found}; run make {bench}")
         lines.append(cells(where, figures))
     return lines
 
 
 def startup_cells(where, figures):
-    corner, mode = where.split(", ")
-    return (f"| {corner} | {mode.replace(' mode', '')} | {figures['startup_ns']:.1f} ns | {figures['startup_samples']:.0f} "
-            f"| {figures['vout_peak_v']:.2f} V |")
+    corner, mode, ramp = where.split(", ")
+    return (f"| {corner} | {mode.replace(' mode', '')} | {ramp.replace(' ramp', '')} | {figures['startup_ns']:.1f} ns "
+            f"| {figures['startup_samples']:.0f} | {figures['startup_first_sample_mv']:.1f} mV | {figures['vout_peak_v']:.2f} V "
+            f"| {figures['startup_junction_v']:.2f} V |")
 
 
 def mode_cells(where, figures):
@@ -212,8 +213,9 @@ def main(argv=None):
                                     "| Corner | Mode | Sample phase | Hold phase | Total | Amplifier, weighted | Other sources |",
                                     "|---|---|---|---|---|---|---|", *noise_rows()])
         text = fill(text, "startup", [made.format("startup"), "",
-                                      "| Corner | Mode | Start-up | Samples | `vout` peak before the first hold |",
-                                      "|---|---|---|---|---|", *transient_rows("startup", startup_cells)])
+                                      "| Corner | Mode | Supply ramp | Start-up | Samples | First sample error "
+                                      "| `vout` peak before the first hold | Junction bias |",
+                                      "|---|---|---|---|---|---|---|---|", *transient_rows("startup", startup_cells)])
         text = fill(text, "mode", [made.format("mode_change"), "", "| Corner | Fast to slow | Slow to fast |",
                                    "|---|---|---|", *transient_rows("mode_change", mode_cells)])
         revision, records = records_rows(arguments.records)

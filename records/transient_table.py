@@ -11,11 +11,11 @@ LOGS = ROOT / "build" / "transient"
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_hot"]
 
 # Runs of each bench: log name, where, command arguments, the start of its summary line and the columns it fills
-RAMPS = ["10n", "1u"]
+RAMPS = {"10n": "10 ns", "1u": "1 us"}
 BENCHES = {
     "startup": {
         "title": "Start-up",
-        "runs": [(f"startup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode, {ramp}s ramp",
+        "runs": [(f"startup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode, {RAMPS[ramp]} ramp",
                   f"startup --corner {corner} --at slow={slow}", f"startup {corner} ramp={ramp} slow={slow}.0")
                  for corner in CORNERS for slow in (0, 1) for ramp in RAMPS],
         "columns": [("startup_ns", "Start-up (ns)", "{:.1f}"),
@@ -99,7 +99,7 @@ def main(argv):
         if bench not in BENCHES:
             sys.exit(f"transient_table.py: no bench {bench}")
         spec = BENCHES[bench]
-        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command", "Rows missed"]
+        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command", "Rows missed, both ramps"]
         rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
 
         # Fill one row for each run

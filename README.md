@@ -245,7 +245,7 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 | clock | clock.sp | `p2_delay_ns`, `p1e_lead_ns`, `p1e_overlap_ns`, `gap_min_ns`, `gap_max_ns` of the clock phases in the whole circuit |
 | model | model_bench.py, model_amp.sp, model_slew.sp | block runs of `fh_core` in each mode (A0 and GBW at 1 MHz from an AC run with the hold load, the closed hold loop's -3 dB bandwidth, which sets the model's rate, slew rate from 0.7 to 0.9 V after a 0.5 V step at the input of the balanced core, offset, beta from a hold-phase AC divider), the clock bench's `clk` to p2 delay, the settle deck in each mode and the SystemVerilog model on the settle deck's schedule; `settle_error_pct` and `settle_error_slow_pct`, the model's settling against the transistors', and every parameter |
 | noise | noise.sp, noise.py | `noise_sample_uv`, `noise_hold_uv` and `noise_uv`, the sampled noise estimated from `.noise` with the whole IP held in each phase, integrated to 1e16 Hz; the row noise holds the design's target at tt in fast mode |
-| startup | startup.sp | `startup_ns` and `startup_samples`, from `vdd` within 1 % to the first sample within 8 mV, and `vout`'s peak during power-up; datasheet only |
+| startup | startup.sp | after a supply ramp of 10 ns or 1 us (parameter `ramp`): `startup_ns` and `startup_samples`, from `vdd` within 1 % to the first sample within 8 mV, the first sample's error, `vout`'s peak during power-up, `startup_junction_v`, the largest forward bias of any well or diffusion junction in both bootstrapped switches and the feedback switch and its dummy over the whole run, and `startup_sampler_stress_pct`, `sampler_stress_pct` from the first hold on; rows startup_junction and startup_sampler_stress |
 | mode_change | mode_change.sp | `mode_samples_to_slow` and `mode_samples_to_fast`, samples from a change of `slow` and the clock rate until every sample is within 8 mV; datasheet only |
 | timing | timing.sp | the waveforms of the timing diagram; datasheet only |
 | overrange | overrange.sp | `recovery_mv`, the held-minus-input of the first in-range sample after a sample at `vss` and one at `vdd`; `stress_pct` and `sampler_stress_pct` as in settle |
@@ -276,7 +276,7 @@ project's sign-off command.
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 | `make model` | Runs the model's self-checking testbench in Icarus and in Verilator |
 | `make noise` | Runs the noise bench at the four locked corners in both modes into build/noise/table.md |
-| `make startup`, `make mode_change` | Run the start-up and mode-change benches at the four locked corners into build/transient/ |
+| `make startup`, `make mode_change` | Run the start-up bench (both ramps, both modes) and the mode-change bench at the four locked corners into build/transient/, with each run's folder |
 | `make mim-check` | Extracts the Miller capacitor alone and prints the coupling that Magic puts between its plates beside the kit's device; `make test` runs it, and records/plate_coupling.py CORNER reruns loop_sample without that coupling |
 | `make model-records` | Runs the model's 4096-sample spectrum and slow ramps at each corner, with the parameters that the model bench printed there (`MODEL_RUNS`, by default the last sign-off run), into build/model_records/ |
 
