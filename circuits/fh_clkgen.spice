@@ -10,7 +10,7 @@ XMreservoir_high vss clock_high vss vss sky130_fd_pr__nfet_01v8 L=12 W=20 nf=1 a
 
 XRbody body_low vss vss sky130_fd_pr__res_high_po W=0.35 L=40 $ about 36 kOhm, about 60 mV with its bleed
 XMbleed_body body_low vss vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.6 uA from vdd, apart from the clock rail so that no edge reaches it
-XMreservoir_body vdd body_low vdd vdd sky130_fd_pr__pfet_01v8 L=12 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4 pF, nothing but a p-well draws from it
+XCbody body_low vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF to vss, not vdd, so that a supply ramp does not lift the p-well
 
 * invert the clock
 XM1 clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges

@@ -45,7 +45,7 @@ def rails():
             "",
             "XRbody body_low vss vss sky130_fd_pr__res_high_po W=0.35 L=40 $ about 36 kOhm, about 60 mV with its bleed",
             mos("bleed_body", "p", "body_low", "vss", "vdd", "vdd", 0.42, 6, "about 1.6 uA from vdd, apart from the clock rail so that no edge reaches it"),
-            mos("reservoir_body", "p", "vdd", "body_low", "vdd", "vdd", 20, 12, "2.4 pF, nothing but a p-well draws from it")]
+            "XCbody body_low vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF to vss, not vdd, so that a supply ramp does not lift the p-well"]
 
 def slow(a, y, l, what):
     return inv(a, y, 0.42, 0.84, l, f"long channel sets {what}", f"long channel sets {what}")
