@@ -13,8 +13,10 @@ XMbleed_body body_low vss vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=0.42 nf=1 ad=0.1
 XCbody body_low vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF to vss, not vdd, so that a supply ramp does not lift the p-well
 
 * invert the clock
-XM1 clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for equal edges
-XM2 clk_bar clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on the clk pin
+* The clk pin reaches gates only. A pass gate from clk put its diffusions on the pin, so a clock applied
+* before vdd forward-biased the p+ drain into the n-well and drove the clock into the supply.
+XM1 clk_bar clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for equal edges
+XM2 clk_bar clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the nand and the p1eb inverter
 
 * cross-couple the nand pair
 * The hold side is released by p1e itself, so p2 opens only once the feedback switch is closed.
@@ -34,8 +36,8 @@ XM10 hold_stack sample_done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0
 * before the outgoing one lets go, so gate coupling cannot push the output far past a rail.
 XM11 early clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the nfet for equal edges
 XM12 early clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives the p1e stage
-XM13 early_pass vdd clk vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always on, delay of one small inverter
-XM14 early_pass vss clk vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, delay of one small inverter
+XM13 early_pass clk_bar vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ twice the nfet for equal edges
+XM14 early_pass clk_bar vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ drives the p1eb stage
 XM15 p1e_ngate early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast rise, pull-down starts first
 XM16 p1e_ngate early vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow fall, pull-down lets go last
 XM17 p1e_pgate early vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ slow rise, pull-up lets go last

@@ -68,8 +68,10 @@ out += ["* make the clock rails",
 out += rails()
 out += [""]
 
-out += ["* invert the clock"]
-out += inv("clk", "clk_bar", 0.5, 1, 0.15, "small load on the clk pin", "twice the nfet for equal edges")
+out += ["* invert the clock",
+        "* The clk pin reaches gates only. A pass gate from clk put its diffusions on the pin, so a clock applied",
+        "* before vdd forward-biased the p+ drain into the n-well and drove the clock into the supply."]
+out += inv("clk", "clk_bar", 1, 2, 0.15, "drives the nand and the p1eb inverter", "twice the nfet for equal edges")
 out += [""]
 
 out += ["* cross-couple the nand pair",
@@ -84,7 +86,7 @@ out += ["* drive p1e and p1eb from the clock",
         "* Each output stage has split gates. The skewed predrivers switch on the incoming driver device",
         "* before the outgoing one lets go, so gate coupling cannot push the output far past a rail."]
 out += inv("clk", "early", 0.8, 1.6, 0.15, "drives the p1e stage", "twice the nfet for equal edges")
-out += tgate("clk", "early_pass")
+out += inv("clk_bar", "early_pass", 0.8, 1.6, 0.15, "drives the p1eb stage", "twice the nfet for equal edges")
 out += stage("early", "p1e", 2, 4, 45, "vdd")
 out += stage("early_pass", "p1eb", 1.5, 3, 30, "vdd")
 out += [""]
