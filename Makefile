@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test benches circuits check-generated pending layout extract tolerance crossings schematic model noise \
-	startup mode_change model-records mim-check
+	startup mode_change powerup model-records mim-check
 
 # Type out the settle bench's sources and stress probes
 benches:
@@ -129,6 +129,16 @@ mode_change: check-generated
 	  cp -r build/signoff/fujara_hold.sim.mode_change/spec/mode_change/. build/transient/mode_change/ 2>/dev/null || true; \
 	done
 	$(PYTHON) records/transient_table.py mode_change
+
+# Run the power-up bench, vin and clk present before vdd, at every corner in both modes and tabulate it
+powerup: check-generated
+	mkdir -p build/transient
+	for corner in $(TRANSIENT_CORNERS); do for slow in 0 1; do \
+	  echo "powerup: $$corner slow=$$slow"; \
+	  signoff sim $(CONFIG) powerup --corner $$corner --at slow=$$slow > build/transient/powerup_$${corner}_slow$$slow.log 2>&1; \
+	  echo "exit $$?" >> build/transient/powerup_$${corner}_slow$$slow.log; \
+	done; done
+	$(PYTHON) records/transient_table.py powerup
 
 # Run the model's long records at each corner, with the parameters that the model bench printed there
 # MODEL_RUNS holds one folder a corner, each with the model bench's command.log, from signoff run or signoff sim.

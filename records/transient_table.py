@@ -37,6 +37,28 @@ BENCHES = {
                  "the feedback switch and its dummy from the first hold on, as a share of the supply. The last "
                  "column names the rows that the run's sign-off log reports missed at that corner and mode.",
     },
+    "powerup": {
+        "title": "Power-up with inputs present",
+        "runs": [(f"powerup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode",
+                  f"powerup --corner {corner} --at slow={slow}")
+                 for corner in CORNERS for slow in (0, 1)],
+        "columns": [("powerup_samples", "Samples", "{:.0f}"),
+                    ("powerup_first_error_mv", "First error (mV)", "{:.1f}"),
+                    ("powerup_worst_after_mv", "Worst error after (mV)", "{:.2f}"),
+                    ("powerup_stress_pct", "Stress (%)", "{:.1f}"),
+                    ("powerup_sampler_stress_pct", "Sampler stress (%)", "{:.1f}"),
+                    ("powerup_junction_v", "Junction forward bias (V)", "{:.3f}"),
+                    ("vdd_back_ma", "Peak into vdd (mA)", "{:.3f}"),
+                    ("vdd_back_settled_ma", "Settled into vdd (mA)", "{:.4f}"),
+                    ("clk_settled_ua", "Settled clk current (uA)", "{:.2f}"),
+                    ("vin_settled_ua", "Settled vin current (uA)", "{:.2f}")],
+        "about": "`vin` sits at 1.3 V (1 kOhm) and `clk` runs at the mode's rate (100 Ohm) from the start. `vdd`, `iref`, "
+                 "`vref` and `slow` stay at 0 for 200 ns and then ramp in 10 ns. Samples counts the ADC openings from `vdd` "
+                 "within 1 % to the first sample within 8 mV of its input. The stress figures are taken from `vdd` within "
+                 "1 % on, the junction bias of both bootstrapped switches over the whole run. The current into `vdd` is the "
+                 "current out of the IP's supply pin into the supply. The settled currents are the largest mean over the "
+                 "last quarter of any half period, after the edges' charging currents have died away.",
+    },
     "mode_change": {
         "title": "Mode change",
         "runs": [(f"mode_change_{corner}", corner, f"mode_change --corner {corner}", f"mode_change {corner}")
