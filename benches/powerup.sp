@@ -3,12 +3,13 @@
 .include powerup_sources.inc
 .include stress_probes.inc
 
-* vin sits at 1.3 V and clk runs from the start, and vdd stays at 0 V for two fast periods before it ramps.
-* The supply ramps in 10 ns. On a 1 us ramp the input switch's p-well follows vin above vdd, and ngspice 45 stops
-* at ss_cold and ff_hot once that well diode passes FCS times its sidewall potential (the sidewall charge jumps there).
+* vin steps to 1.3 V at 20 ns and clk runs from the start, and vdd stays at 0 V for two fast periods before it ramps.
+* The input switch's p-well must stay within half its sidewall potential of vdd (0.22 V at 85 C), because ngspice 45
+* cannot cross the kit's well diode's sidewall charge step there. A vin already present at the operating point
+* leaves the p-well at 0.46 V at ss_cold, and a 1 us ramp lets it follow vin above vdd, so the supply ramps in 10 ns.
 .param slow=0
 .param half={50n*(1+3*slow)}
-.param t0=0 delay=200n ramp=10n vin_level=1.3 edge=0.2n gate=0.3n
+.param t0=0 delay=200n ramp=10n vin_start=20n vin_level=1.3 edge=0.2n gate=0.3n
 
 * supply, reference current, reference voltage and mode, all after the delay
 .param vref_level=0.6 iref_level=10u
@@ -21,7 +22,7 @@ Vslow slow_source 0 pwl(0 0 {delay} 0 {delay+ramp} {slow*vdd})
 Rslow slow_source slow 1k
 
 * input and clock through their source impedances
-Vin vin_source 0 {vin_level}
+Vin vin_source 0 pwl(0 0 {vin_start} 0 {vin_start+2n} {vin_level})
 Rin vin_source vin 1k
 Rclk clk_source clk 100
 
@@ -44,15 +45,11 @@ let vhalf = vdd_level/2
 let v99 = 0.99*vdd_level
 meas tran supply_on when v(vdd)=$&v99 rise=1
 
-* take the currents out of the IP into the supply and into the clk and vin pins
+* take the current out of the IP into the supply, and the currents into the clk and vin pins
 let vdd_back = -i(vidd)
 let clk_in = (v(clk_source) - v(clk))/100
 let vin_in = (v(vin_source) - v(vin))/1k
 meas tran vdd_back_peak max vdd_back
-meas tran clk_in_peak max clk_in
-meas tran clk_out_peak min clk_in
-meas tran vin_in_peak max vin_in
-meas tran vin_out_peak min vin_in
 
 * read the pin currents late in each half period, where the edges' charging currents have died away
 let periods = 20
@@ -132,11 +129,7 @@ else
   let powerup_junction_v = junction_peak
   let vdd_back_ma = vdd_back_peak*1e3
   let vdd_back_settled_ma = back_settled*1e3
-  let clk_in_ma = clk_in_peak*1e3
-  let clk_out_ma = -clk_out_peak*1e3
   let clk_settled_ua = clk_settled*1e6
-  let vin_in_ua = vin_in_peak*1e6
-  let vin_out_ua = -vin_out_peak*1e6
   let vin_settled_ua = vin_settled*1e6
   echo "powerup_samples = $&powerup_samples"
   echo "powerup_first_error_mv = $&powerup_first_error_mv"
@@ -146,11 +139,7 @@ else
   echo "powerup_junction_v = $&powerup_junction_v"
   echo "vdd_back_ma = $&vdd_back_ma"
   echo "vdd_back_settled_ma = $&vdd_back_settled_ma"
-  echo "clk_in_ma = $&clk_in_ma"
-  echo "clk_out_ma = $&clk_out_ma"
   echo "clk_settled_ua = $&clk_settled_ua"
-  echo "vin_in_ua = $&vin_in_ua"
-  echo "vin_out_ua = $&vin_out_ua"
   echo "vin_settled_ua = $&vin_settled_ua"
 end
 .endc

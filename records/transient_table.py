@@ -52,8 +52,8 @@ BENCHES = {
                     ("vdd_back_settled_ma", "Settled into vdd (mA)", "{:.4f}"),
                     ("clk_settled_ua", "Settled clk current (uA)", "{:.2f}"),
                     ("vin_settled_ua", "Settled vin current (uA)", "{:.2f}")],
-        "about": "`vin` sits at 1.3 V (1 kOhm) and `clk` runs at the mode's rate (100 Ohm) from the start. `vdd`, `iref`, "
-                 "`vref` and `slow` stay at 0 for 200 ns and then ramp in 10 ns. Samples counts the ADC openings from `vdd` "
+        "about": "`clk` runs at the mode's rate (100 Ohm) from the start and `vin` (1 kOhm) steps to 1.3 V at 20 ns. "
+                 "`vdd`, `iref`, `vref` and `slow` stay at 0 for 200 ns and then ramp in 10 ns. Samples counts the ADC openings from `vdd` "
                  "within 1 % to the first sample within 8 mV of its input. The stress figures are taken from `vdd` within "
                  "1 % on, the junction bias of both bootstrapped switches over the whole run. The current into `vdd` is the "
                  "current out of the IP's supply pin into the supply. The settled currents are the largest mean over the "
