@@ -15,7 +15,9 @@ coefficient, so the charge steps there and no time step can cross it. A lone pw2
 runs through with its perimeter set to zero. An area entry alone runs through on its own but stops the whole circuit
 at ff_hot at 138 ns, since the kit divides the series resistance by the area.
 
-The power-up bench ramps the supply in 10 ns, after ``vin`` and ``clk`` have stood for 200 ns on a supply at 0 V, so the
-p-well never leads ``vdd`` by that much. A 1 us ramp with ``vin`` present still forward-biases the p-well, and the cure
-is the well of the switch (a deep n-well that follows the higher of ``vdd`` and ``vin``), reworked with the switch's
-power-up item in signoff/pending.
+A ``vin`` that is present at the operating point leaves the p-well at its leakage balance, 0.46 V above a ``vdd`` at
+0 V at ss_cold, and the 10 ns ramp then stopped on the way back through the same point. The power-up bench therefore
+steps ``vin`` in at 20 ns with a 2 ns edge and ramps the supply in 10 ns after 200 ns at 0 V, so the p-well stays within
+0.1 V of ``vdd`` and every corner runs to the end in both modes. A 1 us ramp with ``vin`` present still forward-biases
+the p-well, and the cure is the switch's well (a deep n-well that follows the higher of ``vdd`` and ``vin``), reworked
+with the switch's power-up item in signoff/pending.

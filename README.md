@@ -247,6 +247,9 @@ sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the set
 | noise | noise.sp, noise.py | `noise_sample_uv`, `noise_hold_uv` and `noise_uv`, the sampled noise estimated from `.noise` with the whole IP held in each phase, integrated to 1e16 Hz; the row noise holds the design's target at tt in fast mode |
 | startup | startup.sp | after a supply ramp of 10 ns or 1 us (parameter `ramp`): `startup_ns` and `startup_samples`, from `vdd` within 1 % to the first sample within 8 mV, the first sample's error, `vout`'s peak during power-up, `startup_junction_v`, the largest forward bias of any well or diffusion junction in both bootstrapped switches and the feedback switch and its dummy over the whole run, and `startup_sampler_stress_pct`, `sampler_stress_pct` from the first hold on; rows startup_junction and startup_sampler_stress |
 | mode_change | mode_change.sp | `mode_samples_to_slow` and `mode_samples_to_fast`, samples from a change of `slow` and the clock rate until every sample is within 8 mV; datasheet only |
+| powerup | powerup.sp | `powerup_samples` and the first sample's error, switch stress from `vdd` within 1 %, junction forward bias, and the current out of the IP into `vdd` and into `clk` and `vin`, with `vin` and `clk` present for 200 ns before a 10 ns supply ramp; datasheet only |
+| mode_toggle | mode_toggle.sp | `toggle_spoiled` and `toggle_worst_mv`, the samples spoiled when `slow` changes mid-hold at the fast clock; datasheet only |
+| pins | pins.sp | the current into `vin`, `clk`, `slow` and `vref` 0.3, 0.5 and 0.7 V beyond either rail with `vdd` on, from DC sweeps; datasheet only |
 | timing | timing.sp | the waveforms of the timing diagram; datasheet only |
 | overrange | overrange.sp | `recovery_mv`, the held-minus-input of the first in-range sample after a sample at `vss` and one at `vdd`; `stress_pct` and `sampler_stress_pct` as in settle |
 
@@ -276,7 +279,7 @@ project's sign-off command.
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |
 | `make model` | Runs the model's self-checking testbench in Icarus and in Verilator |
 | `make noise` | Runs the noise bench at the four locked corners in both modes into build/noise/table.md |
-| `make startup`, `make mode_change` | Run the start-up bench (both ramps, both modes) and the mode-change bench at the four locked corners into build/transient/, with each run's folder |
+| `make startup`, `make mode_change`, `make powerup` | Run the start-up bench (both ramps, both modes), the mode-change bench and the power-up bench at the four locked corners into build/transient/, with each start-up run's folder |
 | `make mim-check` | Extracts the Miller capacitor alone and prints the coupling that Magic puts between its plates beside the kit's device; `make test` runs it, and records/plate_coupling.py CORNER reruns loop_sample without that coupling |
 | `make model-records` | Runs the model's 4096-sample spectrum and slow ramps at each corner, with the parameters that the model bench printed there (`MODEL_RUNS`, by default the last sign-off run), into build/model_records/ |
 
