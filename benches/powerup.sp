@@ -12,7 +12,8 @@
 .param t0=0 delay=200n ramp=10n vin_start=20n vin_level=1.3 edge=0.2n gate=0.3n
 
 * supply, reference current, reference voltage and mode, all after the delay
-.param vref_level=0.6 iref_level=10u
+.param vref_level=0.6
+.param iref_level=10u
 Vvdd vdd 0 pwl(0 0 {delay} 0 {delay+ramp} {vdd})
 Iref vdd iref pwl(0 0 {delay} 0 {delay+ramp} {iref_level})
 Rref_source vdd iref 20meg $ output resistance of the reference current source
