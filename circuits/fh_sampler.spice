@@ -6,7 +6,7 @@ XCs top bot sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF at 2 fF/um2 with the
 
 * feedback switch and its dummy
 XMfb top p1e out body_low sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 140 Ohm at ss_cold with both ends at 0.6 V
-XMdum top p1eb top body_low sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half the switch takes back the top plate's half of its channel charge
+XMdum top p1eb top body_low sky130_fd_pr__nfet_01v8 L=0.15 W=11.5 nf=3 ad=2.2233 as=2.2233 pd=16.493 ps=16.493 $ takes back the top plate's half of the switch's channel charge, a little under half for the p1eb edge
 
 * Model the isolated p-well
 * Both devices sit in a p-well on body_low, a little above vss, so that a clock edge past vdd on a gate stays

@@ -80,3 +80,72 @@ during the supply ramp.
 
 The limit is reachable, so the row is not out of reach. The next step is to keep attempt 3's margins while the floor
 relaxes to ``vss`` during power-up, and to trace its two regressions.
+
+Where the stress came from
+--------------------------
+
+A rerun of the settle deck at tt in fast mode with every stress probe written out (revision 1480f92, extracted core)
+shows that every reading above 100 % came from a clock edge that coupled a line or an inner node of the switch a few
+millivolts past a rail, while another terminal of the same device sat at the opposite rail.
+
+==================  ==========  ============================================================================
+Device              stress, %   Event
+==================  ==========  ============================================================================
+XMrelease, flip     100.79      p2 dips to -14 mV as p2b falls at the start of the hold, gate against vdd
+XMreset, input      100.68      p1b rises 12 mV past vdd at turn-off, gate against the body at vss
+XMcharge            100.47      the gate node kicked 8 mV below vss by XCkick at turn-off, against vdd
+XMdum (sampler)     102.05      p1eb lifted 37 mV past vdd by the top plate through the dummy's channel
+XMfb (sampler)      100.81      p1e lifted 15 mV past vdd at the start of the sample phase, against the body
+==================  ==========  ============================================================================
+
+The top plate's own dip sets none of these at tt in fast mode. Its lowest point there is 0.038 V.
+
+Attempt 4, the switch clocks on rails inside vdd and vss (not adopted)
+----------------------------------------------------------------------
+
+The record is stress-attempt-4.patch beside this file. The output stages of all six switch clocks take their levels
+from ``clock_high`` and ``clock_low``, each 12 kOhm from its supply with a 2.4 pF MOS reservoir and a bleed between
+them. XMrelease sits on ``clock_high`` with its n-well, and XMreset discharges the bottom plate into ``clock_low``. At tt
+in fast mode the settle bench reads 96.6 % for stress and 96.6 % for sampler_stress, but settling grows from 25.4 to
+27.8 ns up and from 14.5 to 18.7 ns down. The resets of both switches and the falling edges share ``clock_low``, which
+they lift by up to 0.3 V, so the bottom plate is released 0.2 V above ``vss`` and the boost loses 0.14 V.
+
+Attempt 5, as attempt 4 with a floor for each switch's reset (not adopted)
+--------------------------------------------------------------------------
+
+The record is stress-attempt-5.patch beside this file. Each switch resets into a floor of its own, which is quiet again
+when the switch closes, and the boost is back to 1.53 V. Settling at tt then reads 32.7 ns up and 39.0 ns down, with a
+held error of 0.72 mV. The rails step by up to 0.12 V at every edge and recover with 29 ns, and p1e and p1eb carry the
+step to the top plate through the feedback switch and its dummy (about 20 fF) while the output settles
+(failure note Clock rail steps on the top plate). The bleed of this attempt's floor, a PMOS with its gate at ``vss`` and its
+source at ``vdd``, itself sat at exactly 100 %.
+
+Attempt 6, adopted
+------------------
+
+Revision a797c6c, with the reservoirs moved onto MIM capacitors to ``vss`` in revision 3ec94bf:
+
+- p1, p1b, p2 and p2b rise to ``clock_high``, 60 to 150 mV below ``vdd`` (12 kOhm from ``vdd`` with a 2.4 pF
+  reservoir), and fall to ``vss``. XMrelease sits on ``clock_high`` with its n-well, so the dips of p1 and p2 below
+  ``vss`` stay within the supply of that device.
+- Each switch resets its bottom plate into a floor of its own (12 kOhm and 1 pF to ``vss``, with a 3 uA bleed from
+  ``clock_high``, which also sets ``clock_high``), 20 to 170 mV above ``vss``. The floor has recovered by the time the
+  switch closes, so the boost keeps 1.53 V of the 1.56 V it had.
+- p1e and p1eb stay rail to rail, so no rail step reaches the top plate. The feedback switch and its dummy sit in a
+  p-well on ``body_low`` (36 kOhm and 1 pF to ``vss``, 1.6 uA from ``vdd``), about 60 mV above ``vss``, so the
+  overshoot of p1e and p1eb stays within the supply of those devices.
+
+Settle bench, fast mode, extracted core, revision 3ec94bf with the dummy at 11.5 um (revision listed with the final
+figures in signoff/pending):
+
+========  ==========  =========================  ========  ======
+Corner    stress_pct  settle_ns (up, down)       error_mv  idd_ma
+========  ==========  =========================  ========  ======
+tt        98.40       25.0, 14.9                 0.53      0.535
+ss_cold   98.79       23.7, 19.6                 0.19      0.506
+ff_hot    98.26       28.3, 18.6                 0.54      0.554
+fs_hot    98.67       32.1, 22.5                 0.30      0.537
+========  ==========  =========================  ========  ======
+
+In slow mode at tt it reads 98.44 % with 0.149 mA of supply. The added bleeds cost about 6 uA.
+
