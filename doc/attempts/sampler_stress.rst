@@ -82,3 +82,35 @@ flip from a different point, and the extra load on p1b raises the bootstrapped s
 The in-range dip can be lifted only by a ``vout`` that stays at or above ``vref`` through the flip, or by a slower flip,
 which the first attempt here shows costs settling. It stands in signoff/pending with the row, and the overrange dip,
 which is ten times deeper, is analysed in the attempts on the overrange stress rows.
+
+Attempts 5 and 6, and the p-well on body_low (adopted)
+------------------------------------------------------
+
+Attempt 5 put p1e and p1eb on the rails of the switch clocks, 60 to 120 mV inside the supply (attempt 4 on the stress
+row, whose patch is stress-attempt-4.patch). At tt in fast mode sampler_stress reads 96.6 %, but the rails' steps reach
+the top plate through the feedback switch and its dummy while the output settles, and settling grows by 2 to 24 ns
+(failure note Clock rail steps on the top plate). Not adopted.
+
+The adopted change keeps p1e and p1eb rail to rail and puts the feedback switch and its dummy in a p-well on
+``body_low``, about 60 mV above ``vss``, so their gates' overshoot past ``vdd`` stays within the supply of the body. The
+dummy is 11.5 um, half the switch less 0.5 um, because p1eb now comes from an inverter on ``clk_bar`` and its edge
+follows p1e more closely, which left 0.9 mV of held error at tt with 12 um. What is left is the top plate's dip below
+``vss`` with the dummy's gate at ``vdd``.
+
+Attempt 6 adds a second dummy on the output side of the feedback switch (sampler-stress-attempt-6.patch), so that p1e
+falling does not pull ``vout`` below ``vref`` before the flip. It ran the settle bench with the extracted core on revision
+a797c6c with the patch applied.
+
+=====================  =======================  ======================
+Run                    sampler_stress_pct, %    error_mv
+=====================  =======================  ======================
+Revision a797c6c       100.01, 100.63           0.20, 0.58
+6, output-side dummy   100.01, 100.55           0.26, 0.91
+=====================  =======================  ======================
+
+Each cell gives ss_cold in fast mode and tt in slow mode. The dip at ss_cold does not move, because it follows the
+flip and the ADC switch closing onto its capacitor, not p1e's edge. Not adopted.
+
+The row is met at tt, ff_hot and fs_hot in fast mode and missed by 0.03 % at ss_cold, where the top plate reaches
+-0.5 mV. In slow mode, which the row does not hold, it reads 100.6 % at tt. Lifting the dip needs ``vout`` held at or
+above ``vref`` through the flip and the ADC switch's closing, or a flip slower than settling allows (attempt 1).
