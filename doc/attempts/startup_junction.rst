@@ -115,3 +115,75 @@ settle, tt                25.49 ns, 0.493 mV     25.51 ns, 0.489 mV
 ========================  =====================  ==================
 
 It gains 5 to 18 mV on junctions that stay above the limit, so it was not adopted.
+
+Attempt 7, p1b and p2b held up from vdd during the ramp (not adopted)
+---------------------------------------------------------------------
+
+The record is startup-junction-attempt-7.patch beside this file. A MIM capacitor of about 35 fF (4.2 um by 4.2 um)
+from ``vdd`` onto each of p1b and p2b in the clock generator holds both lines at about 0.8 of ``vdd`` until the latch
+resolves, where they sat at about a quarter of ``vdd``. XMreset then holds each switch's bottom plate while the boost
+capacitor charges.
+
+Hand reruns of the start-up deck show that the p-well starts to rise before any device conducts. From the first
+millivolts of the ramp the bottom plate sits at 0.65 of ``vdd`` at both ramp rates, because the p-well's junction to
+the deep n-well on ``vdd`` couples it up against the smaller n+ junctions on ``in`` and ``out``. With that junction left
+out of the rerun the p-well stays at 0.16 to 0.27 of ``vdd``. XMreset can catch the p-well only once ``onb`` is a
+threshold up, so even with ``onb`` and ``clock_high`` on ``vdd`` and ``on`` on ``vss`` in both switches the p-well
+reaches 0.415 V on a 10 ns ramp at tt and 0.304 V on a 1 us ramp. With ``onb`` on ``clock_high`` instead, the 10 ns
+ramp still reads 0.769 V, because ``clock_high`` is only at 0.54 V when the ramp ends.
+
+The figures below are from ``signoff sim signoff/fujara_hold.toml startup --corner <corner> --at slow=0`` on
+revision 11c8c9e, with and without the patch (extracted core, schematics of the other blocks). The p-well column
+takes only XMswitch, XMfollow and XMlift, from hand reruns of the same decks over the ramp and the next 50 ns with
+every junction saved.
+
+========  ======  ===========  ==========  ============  ==================================================
+Corner    Ramp    11c8c9e      Attempt 7   Its p-well    Attempt 7 set by
+========  ======  ===========  ==========  ============  ==================================================
+tt        10 ns   0.771 V      0.748 V     0.748 V       input switch's p-well, 9.3 ns into the ramp
+tt        1 us    0.511 V      0.410 V     0.393 V       input switch's XMcharge, at the end of the ramp
+ss_cold   10 ns   0.839 V      0.762 V     0.583 V       flip switch's XMcharge, 6.5 ns into the ramp
+ss_cold   1 us    0.619 V      0.584 V     0.461 V       flip switch's XMcharge, 499 ns into the ramp
+ff_hot    10 ns   0.668 V      0.653 V     0.653 V       input switch's p-well, 7.2 ns into the ramp
+ff_hot    1 us    0.376 V      0.327 V     0.327 V       input switch's p-well
+fs_hot    10 ns   0.676 V      0.668 V     0.668 V       input switch's p-well, 8.9 ns into the ramp
+fs_hot    1 us    0.419 V      0.392 V     0.392 V       input switch's p-well
+========  ======  ===========  ==========  ============  ==================================================
+
+The row is still missed at tt and ss_cold on both ramps, for three reasons.
+
+* The n-well of XMcharge, XMwellvdd and XMwelloff lags ``vdd`` while ``vdd`` is below about two thresholds, by 0.62 V
+  at tt and 0.76 V at ss_cold on a 10 ns ramp and 0.58 V at ss_cold on a 1 us ramp. The clock lines do not reach it.
+* On a 1 us ramp at tt the latch resolves into the sample phase, so the input switch is on with XMcharge
+  diode-connected for the rest of the ramp, and its top plate and well stay 0.41 V below ``vdd`` (the case in
+  "Bootstrap well forward bias at power-up").
+* On a 10 ns ramp at tt the latch pulls p1b down about 8.5 ns into the ramp, while ``clock_high`` is at 0.47 V and
+  p1 cannot rise yet (it stays below 0.25 V until 11 ns). The input switch's bottom plate floats again and reaches
+  0.748 V above ``in``.
+
+The capacitor cannot be made larger. Each rising edge of p1b draws its charge from ``clock_high``. With 100 fF on each
+line the rail falls from 1.52 to 1.39 V at ss_cold at the turn-off after a 1.3 V sample. ``drive``, which XMrelease
+takes only to ``clock_high``, then leaves XMdischarge too weak to pull the gate down, and the input switch stays on
+through the hold. The start-up bench at ss_cold holds a 1.3 V input as 0.91 V (``startup_worst_after_mv`` of 389.9 mV
+against 0.467 mV), and 50 fF fails in the same way (389.8 mV). The same 100 fF to ``vss`` fails too, so the load and
+not the supply reference sets the limit.
+
+At 35 fF the patch keeps the other rows. The clock rows move by 0.01 ns at most at tt, ss_cold, ff_hot and fs_hot
+(``signoff sim signoff/fujara_hold.toml clock -j 4``), with the largest clock_delay at 1.733 ns against 1.727 ns and
+the smallest clock_gap_min at 0.436 ns against 0.435 ns. The settle bench reads as follows
+(``signoff sim signoff/fujara_hold.toml settle --corner <corner> --at slow=0``, extracted core).
+
+=====================  ============  =============  ============  =============
+Figure                 tt, 11c8c9e   tt, attempt 7  ss_cold,      ss_cold,
+                                                    11c8c9e       attempt 7
+=====================  ============  =============  ============  =============
+settle_ns              25.07 ns      25.05 ns       23.75 ns      23.37 ns
+error_mv               0.180 mV      0.180 mV       0.493 mV      0.494 mV
+idd_ma                 0.5355 mA     0.5362 mA      0.5063 mA     0.5072 mA
+stress_pct             98.44 %       98.19 %        98.79 %       98.36 %
+sampler_stress_pct     97.94 %       97.93 %        100.03 %      99.60 %
+bootstrap_power_up_v   0.640 V       0.503 V        0.766 V       0.672 V
+=====================  ============  =============  ============  =============
+
+It was not adopted, because the row stays missed. What it leaves for a cure is the n-well of the charging PMOS below
+two thresholds of ``vdd``, which no clock line can reach, and the input switch coming up on before the ramp ends.
