@@ -8,8 +8,9 @@ tighter simulator tolerance and with inputs outside the range (R13 to R17), and 
 (R18 to R22). R20 and R22 concern the model and the sampled noise and came with them. The drawn core, the model and
 the datasheet were then run at crossings of the ranges, under mismatch, against an independent noise estimate and
 with supplies and inputs that a system can apply by mistake (R23 to R33). R23 to R27 and R33 came with the resized
-and redrawn core. R28 to R32 concern the model, the switches and power-up, are not repaired yet and are not in this
-table; each stands in signoff/pending. The last column names the test or run that covers each finding.
+and redrawn core, and R30 to R32 with the reworked switches, clock rails and power-up. R28 and R29 concern the model,
+are not repaired yet and are not in this table; each stands in signoff/pending. The last column names the test or run
+that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,9 @@ table; each stands in signoff/pending. The last column names the test or run tha
      - The bottom plate is pulled to ``vss`` first, and the top plate and gate fall with it, so the gate is below
        ``vdd`` before the device that discharges it into the bottom plate conducts. In the whole circuit at ss_cold
        the main device reads 97.2 %, but the discharge device still reads 100.7 % at the turn-off after a 1.3 V sample,
-       and clock overshoot sets a worse figure elsewhere, so the stress row stands in signoff/pending.
+       and clock overshoot set a worse figure elsewhere. The switch clocks now rise to ``clock_high`` inside ``vdd``
+       and each switch resets into a floor of its own above ``vss``, and the row reads 98.3 to 98.8 % at the four
+       locked corners and at most 99.5 % at the crossings (attempt 6 of the attempts on the stress row).
      - settle bench (``stress_pct``, row stress) at every corner
    * - R13
      - At 1.62 V and 85 C with ``vout`` at 1.3 V the gain bench read 66.5 dB at ff and 60.3 dB at fs, and the hold
@@ -129,8 +132,10 @@ table; each stands in signoff/pending. The last column names the test or run tha
      - high
      - p1e now closes while p2 is still closed, then p2 opens, then p1 closes. The overrange bench holds ``vin`` at
        0 V and at ``vdd`` for one sample each. The first in-range sample after each is within 1.2 mV, but the switches
-       still read 104 to 108 % and the top-plate devices 114 to 121 % there in fast mode. Four attempts are
-       recorded (doc/attempts/overrange.rst), and both rows stand in signoff/pending.
+       still read 104 to 108 % and the top-plate devices 114 to 121 % there in fast mode. Seven attempts are recorded,
+       and their analysis shows both rows out of reach in the present sampling network, because the output sits near
+       ``vdd`` after a sample at ``vdd`` and the flip carries it to the bottom plate (attempts on the overrange stress
+       rows, section Why the rows are out of reach). Both rows stand in signoff/pending.
      - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
        overrange_recovery, overrange_stress, overrange_sampler_stress)
    * - R15
@@ -150,9 +155,12 @@ table; each stands in signoff/pending. The last column names the test or run tha
      - During the supply ramp the n-well of each boost capacitor's charging PMOS lags ``vdd`` by up to 0.78 V, so its
        p+ source forward-biases the well at every power-up.
      - high
-     - The n-well now follows the higher of ``vdd`` and the top plate, and ``bootstrap_power_up_v`` reads 0.60 V at tt
-       (0.91 V before). The p-well while the clock lines float during the ramp is not mended, so the item stands in
-       signoff/pending (doc/failures/bootstrap-well-power-up.rst).
+     - The n-well now follows the higher of ``vdd`` and the top plate (XMwellvdd, XMwelltop, XMwellon and
+       XMwelloff), and ``bootstrap_power_up_v`` reads 0.64 V at tt (0.91 V before). The n-well itself is no longer
+       forward-biased. The p-well of each switch is, while the clock lines sit between the rails during the ramp, so
+       the start-up bench reads 0.67 to 0.84 V after a 10 ns ramp and 0.38 to 0.62 V after 1 us. Seven attempts on it
+       are recorded, and the row stands in signoff/pending (failure notes Bootstrap well forward bias at power-up and
+       Bootstrap p-well lifted while the clock lines float).
      - settle bench (``bootstrap_power_up_v``), start-up bench (row startup_junction)
    * - R18
      - XM6 runs at the density of XM5, and the ss, 1.62 V, 85 C case was in no budget line or crossing.
@@ -167,8 +175,10 @@ table; each stands in signoff/pending. The last column names the test or run tha
      - The clock order of R14, and ``sampler_stress_pct`` from the settle and overrange benches. The runs show a
        second dip that the order cannot cure: when p2 flips the bottom plate onto ``vout``, still at ``vref``, the
        floating top plate falls to -67 mV at tt and the dummy reads 103 to 106 %. With ``vref`` at 0.6 V (see R7)
-       it reads 101.6 to 101.7 % in fast mode and 102.9 % in slow mode at ss_cold. The rows stand in
-       signoff/pending (doc/attempts/sampler_stress.rst).
+       it read 101.6 to 101.7 %. The feedback switch and its dummy now sit in a p-well on ``body_low`` above
+       ``vss``, and the row reads 96.9 to 100.03 % in fast mode, missed only at ss_cold, where the top plate still
+       reaches -0.5 mV after the flip. Six attempts are recorded, and the row stands in signoff/pending (attempts on
+       the sampler_stress row, section Attempts 5 and 6, and the p-well on body_low).
      - settle bench (row sampler_stress), overrange bench (row overrange_sampler_stress)
    * - R20
      - A quarter of the bias quarters SR but lowers gm1, and so GBW, only by about 2.3. A model whose slow mode is the
@@ -243,6 +253,40 @@ table; each stands in signoff/pending. The last column names the test or run tha
      - low
      - Both devices carry 9.6 um2 of metal2 and no other metal (doc/layout.rst).
      - layout script; offset row in CI
+   * - R30
+     - After a 10 ns supply ramp the first sample was 366 mV off at tt and 730 mV at ss_cold, and junctions of
+       ``fh_bootstrap`` were forward-biased by 1.02 to 1.15 V during the ramp. The datasheet said that the first
+       sample is within 8 mV, from a 1 us ramp only.
+     - high
+     - The start-up bench runs a 10 ns and a 1 us ramp at every locked corner in both modes and prints the largest
+       forward bias of any junction in the switches, held to 0.4 V by the project's own row startup_junction. It
+       reads 0.67 to 0.84 V after 10 ns and 0.38 to 0.62 V after 1 us, and stands in signoff/pending with seven
+       attempts. The datasheet gives the first sample's error after ramps from 300 ns to 1 us: in fast mode it is
+       within 8 mV at every locked corner from 500 ns on.
+     - start-up bench (rows startup_junction and startup_sampler_stress, ``make startup``); start-up bench with
+       ``--at ramp=`` 300n, 400n and 500n at the four locked corners, in the datasheet
+   * - R31
+     - On the first hold after power-up the feedback switch's dummy saw 108 % of the supply at tt and 113 % at
+       ss_cold when the ADC switch closed onto its empty capacitor.
+     - high
+     - The start-up bench prints the sampler's stress from the first hold on, held to 100 % by the project's own row
+       startup_sampler_stress. With the p-well on ``body_low`` it reads 99.9 to 118 %, and stands in signoff/pending,
+       because the first holds after the ramp come before the amplifier regulates (failure note First hold after a
+       fast supply ramp).
+     - start-up bench (row startup_sampler_stress)
+   * - R32
+     - With ``vin`` and ``clk`` present before ``vdd``, ``clk`` stood 1.5 V above ``vdd`` on the clock generator's
+       pass gate and drove up to 1.9 mA back into ``vdd``, and ngspice stopped during the ramp at ss_cold and
+       ff_hot. A change of ``slow`` mid-hold spoiled samples, and the datasheet said neither.
+     - high
+     - The ``clk`` pin reaches gates only (failure note Clock pin on a pass gate's diffusions). The power-up bench
+       ramps ``vdd`` in 10 ns with ``vin`` and ``clk`` present and runs to completion at every locked corner in both
+       modes, with at most 6 nA of settled current into ``vdd``. The datasheet has an absolute-ratings section with
+       the pins beyond the rails, inputs before the supply, the supply ramps, the ``iref`` range and a change of
+       ``slow`` without the clock. A 1 us ramp with ``vin`` present stops in ngspice 45, which stands as a tool item
+       in signoff/pending (failure note Power-up stop on the p-well diode).
+     - power-up bench (``make powerup``), pins bench, mode-toggle bench, settle bench at ``iref`` of 7 to 14 uA;
+       datasheet, section Absolute ratings
    * - R33
      - The ``out`` strap ran over the PMOS gate bar and coupled 24 fF into ``vbp``, so every output step kicked the
        bias of XM5 and XM6, and the step up at fs_hot decayed with about 8.5 ns instead of the loop's 5.9 ns.

@@ -157,7 +157,20 @@ def startup_cells(where, figures):
     corner, mode, ramp = where.split(", ")
     return (f"| {corner} | {mode.replace(' mode', '')} | {ramp.replace(' ramp', '')} | {figures['startup_ns']:.1f} ns "
             f"| {figures['startup_samples']:.0f} | {figures['startup_first_sample_mv']:.1f} mV | {figures['vout_peak_v']:.2f} V "
-            f"| {figures['startup_junction_v']:.2f} V |")
+            f"| {figures['startup_junction_v']:.2f} V | {figures['startup_sampler_stress_pct']:.2f} % |")
+
+
+def settled(milliamps):
+    return f"{milliamps * 1e6:.2g} nA" if milliamps > 0 else "none"
+
+
+def powerup_cells(where, figures):
+    corner, mode = where.split(", ")
+    return (f"| {corner} | {mode.replace(' mode', '')} | {figures['powerup_samples']:.0f} "
+            f"| {figures['powerup_first_error_mv']:.0f} mV | {figures['powerup_stress_pct']:.2f} % "
+            f"| {figures['powerup_sampler_stress_pct']:.2f} % | {figures['powerup_junction_v']:.2f} V "
+            f"| {figures['vdd_back_ma']:.2f} mA | {settled(figures['vdd_back_settled_ma'])} "
+            f"| {figures['vin_settled_ua']:.2g} uA |")
 
 
 def mode_cells(where, figures):
@@ -195,7 +208,7 @@ def fill(text, name, lines):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Type out the datasheet's tables from the sign-off run and the records.")
     parser.add_argument("run", help="the sign-off run that made the rows, as the datasheet names it")
-    parser.add_argument("revision", help="the revision at which make noise, startup and mode_change ran")
+    parser.add_argument("revision", help="the revision at which make noise, startup, powerup and mode_change ran")
     parser.add_argument("--folder", type=pathlib.Path, default=ROOT / "build" / "signoff",
                         help="folder holding each configuration's sign-off run")
     parser.add_argument("--records", type=pathlib.Path, default=ROOT / "build" / "model_records" / "results.json")
@@ -214,8 +227,12 @@ def main(argv=None):
                                     "|---|---|---|---|---|---|---|", *noise_rows()])
         text = fill(text, "startup", [made.format("startup"), "",
                                       "| Corner | Mode | Supply ramp | Start-up | Samples | First sample error "
-                                      "| `vout` peak before the first hold | Junction bias |",
-                                      "|---|---|---|---|---|---|---|---|", *transient_rows("startup", startup_cells)])
+                                      "| `vout` peak before the first hold | Junction bias | Sampler stress |",
+                                      "|---|---|---|---|---|---|---|---|---|", *transient_rows("startup", startup_cells)])
+        text = fill(text, "powerup", [made.format("powerup"), "",
+                                      "| Corner | Mode | Samples | First error | Stress | Sampler stress | Junction bias "
+                                      "| Peak into `vdd` | Settled into `vdd` | Settled into `vin` |",
+                                      "|---|---|---|---|---|---|---|---|---|---|", *transient_rows("powerup", powerup_cells)])
         text = fill(text, "mode", [made.format("mode_change"), "", "| Corner | Fast to slow | Slow to fast |",
                                    "|---|---|---|", *transient_rows("mode_change", mode_cells)])
         revision, records = records_rows(arguments.records)

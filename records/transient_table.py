@@ -15,6 +15,7 @@ RAMPS = {"10n": "10 ns", "1u": "1 us"}
 BENCHES = {
     "startup": {
         "title": "Start-up",
+        "missed": "Rows missed, both ramps",
         "runs": [(f"startup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode, {RAMPS[ramp]} ramp",
                   f"startup --corner {corner} --at slow={slow}", f"startup {corner} ramp={ramp} slow={slow}.0")
                  for corner in CORNERS for slow in (0, 1) for ramp in RAMPS],
@@ -40,7 +41,7 @@ BENCHES = {
     "powerup": {
         "title": "Power-up with inputs present",
         "runs": [(f"powerup_{corner}_slow{slow}", f"{corner}, {'slow' if slow else 'fast'} mode",
-                  f"powerup --corner {corner} --at slow={slow}")
+                  f"powerup --corner {corner} --at slow={slow}", f"powerup {corner} slow={slow}.0")
                  for corner in CORNERS for slow in (0, 1)],
         "columns": [("powerup_samples", "Samples", "{:.0f}"),
                     ("powerup_first_error_mv", "First error (mV)", "{:.1f}"),
@@ -121,7 +122,7 @@ def main(argv):
         if bench not in BENCHES:
             sys.exit(f"transient_table.py: no bench {bench}")
         spec = BENCHES[bench]
-        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command", "Rows missed, both ramps"]
+        header = ["Run"] + [title for _, title, _ in spec["columns"]] + ["Command", spec.get("missed", "Rows missed")]
         rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
 
         # Fill one row for each run

@@ -135,17 +135,25 @@ Revision a797c6c, with the reservoirs moved onto MIM capacitors to ``vss`` in re
   p-well on ``body_low`` (36 kOhm and 1 pF to ``vss``, 1.6 uA from ``vdd``), about 60 mV above ``vss``, so the
   overshoot of p1e and p1eb stays within the supply of those devices.
 
-Settle bench, fast mode, extracted core, revision 3ec94bf with the dummy at 11.5 um (revision listed with the final
-figures in signoff/pending):
+Settle bench, fast mode, extracted core, revision 11c8c9e, which carries the dummy at 11.5 um (``signoff sim
+signoff/fujara_hold.toml settle --at slow=0 -j 4``):
 
 ========  ==========  =========================  ========  ======
 Corner    stress_pct  settle_ns (up, down)       error_mv  idd_ma
 ========  ==========  =========================  ========  ======
-tt        98.40       25.0, 14.9                 0.53      0.535
-ss_cold   98.79       23.7, 19.6                 0.19      0.506
-ff_hot    98.26       28.3, 18.6                 0.54      0.554
-fs_hot    98.67       32.1, 22.5                 0.30      0.537
+tt        98.44       25.1, 14.8                 0.18      0.535
+ss_cold   98.79       23.7, 20.0                 0.49      0.506
+ff_hot    98.28       28.2, 18.0                 0.36      0.553
+fs_hot    98.70       32.1, 22.9                 0.42      0.536
 ========  ==========  =========================  ========  ======
 
-In slow mode at tt it reads 98.44 % with 0.149 mA of supply. The added bleeds cost about 6 uA.
+In slow mode it reads 98.29 to 98.86 % at the four corners, with 0.149 mA of supply at tt (``--at slow=1``, same
+revision). The added bleeds cost about 6 uA.
+
+The switch's turn-off at ss_cold depends on ``clock_high`` staying up at the edges, because XMrelease takes ``drive``
+only to that rail. Hand runs for attempt 7 on the startup_junction row put 50 fF and 100 fF of extra load on p1b and
+p2b, which draw their edges' charge from the rail. With 100 fF the rail fell from 1.52 to 1.39 V at ss_cold at the
+turn-off after a 1.3 V sample, XMdischarge could not pull the gate down, and the input switch stayed on through the
+hold (389.9 mV of held error). 50 fF failed the same way and 35 fF did not. The margin against load added to these
+lines is therefore small, and any change to the switch clocks must be run at ss_cold.
 

@@ -13,6 +13,11 @@ ss_cold (``make startup`` at revision 0db7af2, extracted core). Hand reruns of t
 largest to XMswitch, XMfollow and XMlift of both switches. Diode-connected NMOS clamps from the p-well to ``in`` and
 ``out`` take 0.06 to 0.07 V off and no more (attempt 5 in doc/attempts/startup_junction.rst).
 
-The likely cure is in the clock lines' state at power-up. With p1b and p2b following ``vdd`` during the ramp, the reset
-device would hold the bottom plate from the start and the top plate would charge against it. That was not tried, and
-the item stands in signoff/pending under the startup_junction row.
+Hand reruns for attempt 7 on the startup_junction row showed that the p-well starts to rise before any device
+conducts. From the first millivolts of the ramp it sits at 0.65 of ``vdd``, because its junction to the deep n-well on
+``vdd`` couples it up against the smaller n+ junctions on ``in`` and ``out``. Clock lines held up from ``vdd`` during
+the ramp (attempt 7) take 0.02 to 0.1 V off, and even ideal lines, with both switches held off from the first
+instant, leave 0.415 V on a 10 ns ramp at tt. The charging PMOS's n-well also lags ``vdd`` while ``vdd`` is below
+about two thresholds, which no clock line reaches. The cure left is in the well structure, the p-well's capacitance to
+``vss`` against its junction to the deep n-well, and was not tried. The item stands in signoff/pending under the
+startup_junction row.

@@ -30,6 +30,14 @@ closes while the flip switch is still closed, then the flip switch opens and the
 `vout` is valid for your ADC from the settling time after `clk` rises until `clk` falls. In the sample phase `vout`
 rests near `vref`, so your ADC switch must be open then.
 
+The clock lines of the two bootstrapped switches (p1, p1b, p2 and p2b) rise to `clock_high`, an internal rail fed from
+`vdd` through 12 kOhm, and each switch's reset discharges its boost capacitor into a floor of its own, fed through
+12 kOhm to `vss`. The feedback switch and its dummy sit in an isolated p-well on `body_low`, a little above `vss`, and
+their clock lines p1e and p1eb swing from rail to rail. These rest levels keep a clock edge that couples past a rail
+within the supply of the device it drives. In a hand rerun of the settle bench's deck at tt in fast mode (revision
+11c8c9e, extracted core) `clock_high` averages 115 mV below `vdd` and dips to 205 mV below it at the edges, each floor
+averages 55 mV and peaks at 0.21 V at its reset, and `body_low` averages 77 mV.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -58,7 +66,7 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 | `slow` | static, through 1 kOhm; change it only together with the clock rate |
 | Load | your ADC's switch, at most 500 Ohm from 0.5 to 1.3 V, and 1 pF that keeps its previous sample |
 | ADC window | the switch closes 3 ns or more after `clk` rises and opens 2 ns or more before `clk` falls |
-| Power-up | `vdd` and `iref` first, then `vin` and `clk` |
+| Power-up | `vdd` and `iref` first, then `vin` and `clk`, with a supply ramp of 500 ns or more (see Start-up and Absolute ratings for others) |
 
 ## Timing
 
@@ -215,11 +223,38 @@ Typed out by records/datasheet_tables.py from `make startup` at revision 06d592d
 <!-- startup: end -->
 
 Start-up is the time from `vdd` within 1 % of its final level to the ADC opening that ends the first sample held within
-8 mV of its input. In the start-up bench (benches/startup.sp) `vdd`, `iref` and `vref` ramp from 0 in 1 us, and `vin`
-and `clk` start when `vdd` is within 1 %, with `vin` alternating between 1.3 and 0.5 V so that every sample is a full
-step. The bias settles during the ramp, so the first sample is already within 8 mV, and start-up is one clock period
-less the ADC's early opening. During the ramp `vout` rises to the peak above before the clock starts, so your ADC switch
-must stay open until the first hold.
+8 mV of its input. In the start-up bench (benches/startup.sp) `vdd`, `iref`, `vref` and `slow` ramp from 0 in 10 ns or
+in 1 us, and `vin` and `clk` start when `vdd` is within 1 %, with `vin` alternating between 1.3 and 0.5 V so that every
+sample is a full step. The junction bias is the largest forward bias of any well or diffusion junction in both
+bootstrapped switches and in the feedback switch and its dummy over the whole run. The sampler stress is the largest
+voltage across any terminal pair of the feedback switch and its dummy from the first hold on, as a share of the supply.
+
+After a 1 us ramp the bias has settled when the clock starts, so the first sample is already within 8 mV and start-up
+is one clock period less the ADC's early opening. After a 10 ns ramp the amplifier is not yet regulating when the
+first hold starts, and the first two or three samples in fast mode and the first in slow mode are wrong. During the
+ramp `vout` rises to the peak above before the clock starts, so your ADC switch must stay open until the first hold.
+
+The table below gives the first sample's error after ramps between those two, from the start-up bench with the ramp
+set on the command line (`signoff sim signoff/fujara_hold.toml startup --corner CORNER --at slow=SLOW --at
+ramp=RAMP`, revision 11c8c9e, extracted core). In fast mode the first sample is within 8 mV at every locked corner from
+a 500 ns ramp on. Discard the samples before that, or ramp `vdd` in 500 ns or more.
+
+| Supply ramp | Mode | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| 300 ns | fast | 234.6 mV | 371.4 mV | 370.4 mV | 151.8 mV |
+| 400 ns | fast | 8.68 mV | 0.40 mV | 12.2 mV | 13.6 mV |
+| 500 ns | fast | 2.80 mV | 0.91 mV | 4.33 mV | 4.32 mV |
+| 300 ns | slow | 0.93 mV | 10.0 mV | 1.53 mV | 0.91 mV |
+| 400 ns | slow | 0.44 mV | 0.08 mV | 0.71 mV | 0.27 mV |
+| 500 ns | slow | 0.34 mV | 0.19 mV | 0.54 mV | 0.03 mV |
+
+In slow mode the first sample is within 8 mV from a 400 ns ramp on. The junction bias over these runs falls from 0.45
+to 0.66 V at 300 ns to 0.42 to 0.64 V at 500 ns, and the sampler stress reads 96.5 to 113 %.
+
+Both ramps forward-bias junctions of the bootstrapped switches by more than the project's own 0.4 V (row
+startup_junction, open). Each switch's p-well is coupled up by its junction to the deep n-well on `vdd` before any
+device can hold it, and the charging PMOS's n-well lags `vdd` while `vdd` is below about two thresholds. The feedback switch's dummy also sees more than the supply on the first holds (row
+startup_sampler_stress, open). Both stand in the list of open items.
 
 ## Mode change
 
@@ -245,6 +280,106 @@ between them. The first in-range sample after either is within 0.6 mV of its inp
 modes (row overrange_recovery). A sample at the rails does stress the switches beyond the supply, by up to 9 % in the
 bootstrapped switches and 21 % in the feedback switch's dummy (rows overrange_stress and overrange_sampler_stress,
 both open), so keep `vin` within its range in normal use.
+
+## Absolute ratings
+
+Every input pin but `vin` reaches transistor gates only. `clk` drives the clock generator's two input inverters, `slow`
+the bias mode inverter and `vref` the gate of the amplifier's input device, and `iref` flows into a diode-connected
+NMOS. `vin` reaches the n+ diffusions of the input switch, which sit in an isolated p-well over a deep n-well on `vdd`.
+In the sample phase that p-well follows `vin`, so a `vin` above `vdd` forward-biases the p-well into the deep n-well.
+
+The ratings below are what the IP was simulated to withstand with every row of its specification unchanged afterwards.
+They are not the oxide limits of the 1.8 V devices, which you must also respect. The figures are from runs at revision
+11c8c9e with the extracted core.
+
+| Parameter | Rating | Note |
+|---|---|---|
+| `vin` below `vss`, `vdd` on | at least -0.3 V | 0.12 uA out of the pin at -0.3 V at tt and 1.45 uA at ff_hot |
+| `vin` above `vdd`, `vdd` on | at most `vdd` + 0.4 V | set by the input switch's p-well diode, below 1 uA up to 0.46 V of forward bias at 85 C |
+| `clk`, `slow`, `vref` beyond the rails, `vdd` on | up to 0.8 V beyond either rail | gates only, no junction current |
+| `vin` and `clk` before `vdd` | allowed, through 1 kOhm and 100 Ohm | at most 6 nA of settled current into `vdd`, and the first samples after power-up are wrong |
+| Supply ramp | 10 ns to 1 us | the first sample is within 8 mV from a 500 ns ramp on, and junctions of the switches are forward-biased during the ramp |
+| `iref` | 7 to 14 uA | every row of the settle bench met at tt and fs_hot in fast mode |
+| `slow` | change only with the clock rate, at a falling `clk` edge | a change mid-hold spoils the holds until the clock rate follows |
+
+### Pins beyond the rails
+
+The pins bench (benches/pins.sp) holds `vdd` at the corner's level, `clk` low (sample phase), `vin` at 0.9 V and the
+other pins at their levels, and sweeps one pin at a time from 0.8 V below `vss` to 0.8 V above `vdd`, each driven
+straight from its source. The currents below are into the pin, in uA, from `signoff sim signoff/fujara_hold.toml pins
+--corner CORNER`.
+
+| Pin | tt -0.7 V | tt -0.5 V | tt -0.3 V | tt +0.7 V | ff_hot -0.7 V | ff_hot -0.5 V | ff_hot -0.3 V | ff_hot +0.7 V |
+|---|---|---|---|---|---|---|---|---|
+| `vin` | -255.9 | -25.8 | -0.124 | 0.000005 | -242.8 | -54.8 | -1.45 | 0.00013 |
+| `clk` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `slow` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `vref` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The DC sweep cannot show `vin` above `vdd`, because the input switch's boosted gate, and with it the p-well's tie to
+`vin`, exists only while the clock runs. In a clocked run the p-well follows `vin`, so the rating is the p-well diode's
+own: 1 uA at 0.46 V of forward bias at 85 C and 0.61 V at 27 C, and less than 1 uA at 0.7 V at -40 C (a DC sweep of the
+kit's pw2dn with the switch's entry, area 1e-6 um2 and perimeter 93 um). A transient that takes this diode past 0.22 V
+of forward bias at 85 C stops in ngspice 45, so no clocked run above that was made (failure note "Power-up stop on the
+p-well diode").
+
+### Inputs before the supply
+
+In the power-up bench (benches/powerup.sp) `clk` runs from the start through 100 Ohm and `vin` steps to 1.3 V through
+1 kOhm at 20 ns. `vdd`, `iref`, `vref` and `slow` stay at 0 V for 200 ns and then ramp in 10 ns. Samples counts the ADC
+openings from `vdd` within 1 % to the first sample within 8 mV of its input. The stress figures are taken from `vdd`
+within 1 % on, and the junction bias over the whole run. The peak into `vdd` is the largest current out of the IP's
+supply pin into the supply, which is the clock edges' charge. A settled current is the largest mean over the last
+quarter of any half period of the clock, after the edges' charging currents have died away, and none means that no
+such mean flowed out of the IP into `vdd`.
+
+<!-- powerup: begin -->
+<!-- powerup: end -->
+
+The settled current into `clk` is below 1 nA at every corner. The largest settled current into `vin` flows once, late
+in a sample phase within the first 250 ns after `vdd` is on, while the first samples charge Cs. In a hand rerun of the
+ss_cold run in fast mode that printed each half period's mean, it is 25.3 uA in that one window, and at most 24 nA from
+the fifth sample phase on. The junction bias and the sampler stress are those of the 10 ns ramp in the start-up bench,
+and the early inputs do not add to them. The stress of the bootstrapped switches is 98.1 to 98.9 %, as in the settle
+bench.
+
+The bench ramps in 10 ns because a slower ramp with `vin` present cannot be simulated at ss_cold and ff_hot in ngspice
+45. On a 1 us ramp the p-well follows `vin` above `vdd` and its diode's sidewall charge steps at 0.22 to 0.33 V of
+forward bias (failure note "Power-up stop on the p-well diode"). This is a tool item in the list of open items.
+
+### Reference current
+
+The settle bench in fast mode (`signoff sim signoff/fujara_hold.toml settle --corner CORNER --at slow=0 --at
+iref_level=LEVEL`) meets settle_fast, function, supply_fast, stress and sampler_stress at both corners from 7 to
+14 uA.
+
+| `iref` | Settling, tt | Settling, fs_hot | Held error, tt | Held error, fs_hot | Supply current, tt | Supply current, fs_hot |
+|---|---|---|---|---|---|---|
+| 7 uA | 32.5 ns | 35.9 ns | 0.15 mV | 0.50 mV | 0.383 mA | 0.384 mA |
+| 8 uA | 29.5 ns | 34.5 ns | 0.18 mV | 0.44 mV | 0.434 mA | 0.435 mA |
+| 10 uA | 25.1 ns | 32.1 ns | 0.18 mV | 0.42 mV | 0.535 mA | 0.536 mA |
+| 12 uA | 17.0 ns | 30.4 ns | 0.18 mV | 0.42 mV | 0.636 mA | 0.638 mA |
+| 14 uA | 15.9 ns | 29.0 ns | 0.17 mV | 0.43 mV | 0.737 mA | 0.738 mA |
+
+The settling time at tt drops from 25.1 to 17.0 ns between 10 and 12 uA, and why it drops in one step was not
+traced. The stress rows read 98.4 to 98.7 % and the sampler stress 97.7 to 99.0 %. Slow mode, the
+other corners and levels outside 7 to 14 uA were not run.
+
+### A change of slow without the clock
+
+The mode-toggle bench (benches/mode_toggle.sp) runs the fast clock throughout, with the input alternating between 1.3
+and 0.5 V. `slow` rises in the middle of the fourth hold and falls in the middle of the eighth, and the clock rate is
+not changed. The errors below are held minus input, from `signoff sim signoff/fujara_hold.toml mode_toggle --corner
+CORNER`.
+
+| Sample | 3 | 4 (`slow` rises) | 5 | 6 | 7 | 8 (`slow` falls) | 9 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.16 mV | 23.9 mV | 7.68 mV | 6.34 mV | 7.02 mV | 45.7 mV | 0.18 mV |
+| ss_cold | 0.32 mV | 13.2 mV | 31.2 mV | 20.9 mV | 30.6 mV | 51.3 mV | 0.45 mV |
+
+A change in the middle of a hold spoils that hold at both corners, and the fast clock in slow mode spoils every hold at
+ss_cold and comes within 1 mV of the 8 mV band at tt. The first sample after `slow` falls is within 0.5 mV. Change
+`slow` only together with the clock rate, at a falling `clk` edge, as the mode-change bench does.
 
 ## Supply current
 
