@@ -22,7 +22,8 @@ Vstimulus stimulus 0 dc 0 ac 1
 Iref_divider vdd iref_divider 10u
 Rref_divider vdd iref_divider 20meg
 Xdivider vdd 0 iref_divider slow vref top_divider out_divider fh_core
-Xsampler vdd 0 out_divider top_divider out_divider 0 vdd fh_sampler
+* The sampler's p-well sits on vss here, about 80 mV below body_low in the IP, which moves no capacitance that counts.
+Xsampler vdd 0 out_divider top_divider out_divider 0 vdd 0 fh_sampler
 Cw_top top_divider 0 8f $ the top level's wire load on the top plate
 Rtie_divider top_divider vref 1g
 Vdrive out_divider 0 dc 0.9 ac 1
@@ -34,7 +35,7 @@ Vdrive out_divider 0 dc 0.9 ac 1
 Iref_closed vdd iref_closed 10u
 Rref_closed vdd iref_closed 20meg
 Xclosed vdd 0 iref_closed slow vref_closed top_closed out_closed fh_core
-Xsampler_closed vdd 0 out_closed top_closed out_closed 0 vdd fh_sampler
+Xsampler_closed vdd 0 out_closed top_closed out_closed 0 vdd 0 fh_sampler
 XCload_closed 0 out_closed sky130_fd_pr__cap_mim_m3_1 W=27.2 L=27.2
 Cw_top_closed top_closed 0 8f $ the top level's wire load on the top plate
 Rtie_closed top_closed vref 1g

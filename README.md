@@ -204,7 +204,7 @@ tool item.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | `vdd`, `vss` | supply | 1.62 to 1.98 V, 0 V | `vss` is also the substrate |
-| `vin` | input | 0.5 to 1.3 V, applied after `vdd` | monitor voltage, from a 1 kOhm source |
+| `vin` | input | 0.5 to 1.3 V, applied after `vdd` | monitor voltage, from a 1 kOhm source; the datasheet's absolute ratings give what else it may see |
 | `vout` | output | 0.5 to 1.3 V | held sample, for a 1 pF switched load |
 | `vref` | input | 0.6 V | amplifier reference, from 1 kOhm |
 | `iref` | input | 10 uA into the pin | bias reference, into a diode-connected NMOS |
@@ -217,9 +217,9 @@ tool item.
 |---|---|---|
 | `fujara_hold` | circuits/fujara_hold.spice | top level, wiring and wire-load estimates; `fujara_hold_open` is the same circuit with the amplifier output on a port of its own, for the loop benches |
 | `fh_core` | circuits/fh_core.spice, layout/fh_core.tcl | `fh_amp` (circuits/fh_amp.spice) and `fh_bias` (circuits/fh_bias.spice), drawn as one cell |
-| `fh_sampler` | circuits/fh_sampler.spice | Cs, feedback switch and its dummy |
-| `fh_bootstrap` | circuits/fh_bootstrap.spice | bootstrapped NMOS switch in an isolated p-well, used as the input and the flip switch |
-| `fh_clkgen` | circuits/fh_clkgen.spice | non-overlapping p1, p1e, p2 and their inverses from `clk` |
+| `fh_sampler` | circuits/fh_sampler.spice | Cs, feedback switch and its dummy, in an isolated p-well on `body_low` |
+| `fh_bootstrap` | circuits/fh_bootstrap.spice | bootstrapped NMOS switch in an isolated p-well, with an n-well that follows the higher of `vdd` and the boost capacitor's top plate and a reset floor of its own above `vss`, used as the input and the flip switch |
+| `fh_clkgen` | circuits/fh_clkgen.spice | non-overlapping p1, p1e, p2 and their inverses from `clk`, and the rails `clock_high`, to which p1, p1b, p2 and p2b rise, and `body_low` |
 
 Every circuit is SPICE on the kit's nfet_01v8, pfet_01v8 and cap_mim_m3_1, with pfet_01v8_lvt for the amplifier's
 input pair alone, res_high_po for the mirror load's source resistors and res_high_po_2p85 for the nulling resistor,

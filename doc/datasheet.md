@@ -253,8 +253,9 @@ to 0.66 V at 300 ns to 0.42 to 0.64 V at 500 ns, and the sampler stress reads 96
 
 Both ramps forward-bias junctions of the bootstrapped switches by more than the project's own 0.4 V (row
 startup_junction, open). Each switch's p-well is coupled up by its junction to the deep n-well on `vdd` before any
-device can hold it, and the charging PMOS's n-well lags `vdd` while `vdd` is below about two thresholds. The feedback switch's dummy also sees more than the supply on the first holds (row
-startup_sampler_stress, open). Both stand in the list of open items.
+device can hold it, and the charging PMOS's n-well lags `vdd` while `vdd` is below about two thresholds. The feedback
+switch's dummy also sees more than the supply on the first holds (row startup_sampler_stress, open). Both stand in the
+list of open items.
 
 ## Mode change
 
