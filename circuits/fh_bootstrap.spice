@@ -25,7 +25,7 @@ XMcharge top gate vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 * keeps nearly the whole supply while no device holds a full supply between gate and top.
 XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 30 to 60 mV with the bleed and the resets
 XMbleed clock_high clock_high floor vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 3 uA, the floor with the clock stopped and the load that sets clock_high
-XCfloor floor vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF to vss, not vdd, so that a supply ramp does not lift the floor
+XCfloor floor vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 $ 4 pF to vss, not vdd, so that a supply ramp does not lift the floor; 2 pF lets a reset against an input at vdd lift it and the switch stays on at ss_cold
 XCboost top bot sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ boost ratio 0.82 to 0.87
 
 * Hold the n-well of XMcharge and XMboost at the higher of vdd and top

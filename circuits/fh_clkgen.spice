@@ -6,7 +6,7 @@
 * The lines of the boosted switches rise to clock_high, a little below vdd, because a gate held at vdd
 * against a body at vss reads above the supply at every edge that couples into it.
 XRhigh vdd clock_high vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 60 to 150 mV with the floors' bleeds and the edges
-XMreservoir_high vss clock_high vss vss sky130_fd_pr__nfet_01v8 L=12 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 9.6 pF, so that the edges leave drive high enough to turn a switch off with its input at vdd
+XMreservoir_high vss clock_high vss vss sky130_fd_pr__nfet_01v8 L=12 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.4 pF for the rising edges
 
 XRbody body_low vss vss sky130_fd_pr__res_high_po W=0.35 L=40 $ about 36 kOhm, about 60 mV with its bleed
 XMbleed_body body_low vss vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.6 uA from vdd, apart from the clock rail so that no edge reaches it

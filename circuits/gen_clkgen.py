@@ -41,8 +41,7 @@ def rails():
         f"XM{name} {d} {g} {s} {b} sky130_fd_pr__{kind}fet_01v8 L={l:g} W={w:g} nf=1 "
         f"ad={0.29 * w:g} as={0.29 * w:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g} $ {why}")
     return ["XRhigh vdd clock_high vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 60 to 150 mV with the floors' bleeds and the edges",
-            mos("reservoir_high", "n", "vss", "clock_high", "vss", "vss", 80, 12,
-                "9.6 pF, so that the edges leave drive high enough to turn a switch off with its input at vdd"),
+            mos("reservoir_high", "n", "vss", "clock_high", "vss", "vss", 20, 12, "2.4 pF for the rising edges"),
             "",
             "XRbody body_low vss vss sky130_fd_pr__res_high_po W=0.35 L=40 $ about 36 kOhm, about 60 mV with its bleed",
             mos("bleed_body", "p", "body_low", "vss", "vdd", "vdd", 0.42, 6, "about 1.6 uA from vdd, apart from the clock rail so that no edge reaches it"),
