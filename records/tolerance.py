@@ -23,6 +23,10 @@ DATASHEET = {
     "mode_change": {"mode_samples_to_slow": None, "mode_samples_to_fast": None, "mode_first_error_to_slow_mv": 8.0,
                     "mode_first_error_to_fast_mv": 8.0},
     "timing": {"adc_after_p2_ns": None, "adc_before_p1e_ns": None},
+    "powerup": {"powerup_samples": None, "powerup_first_error_mv": None, "powerup_stress_pct": None,
+                "powerup_sampler_stress_pct": None, "powerup_junction_v": None},
+    "mode_toggle": {"toggle_spoiled": None, "toggle_worst_mv": 8.0},
+    "pins": {"vin_below_ua_300": None, "vin_below_ua_500": None, "vin_below_ua_700": None},
 }
 
 

@@ -150,10 +150,11 @@ fs_hot    98.70       32.1, 22.9                 0.42      0.536
 In slow mode it reads 98.29 to 98.86 % at the four corners, with 0.149 mA of supply at tt (``--at slow=1``, same
 revision). The added bleeds cost about 6 uA.
 
-The switch's turn-off at ss_cold depends on ``clock_high`` staying up at the edges, because XMrelease takes ``drive``
-only to that rail. Hand runs for attempt 7 on the startup_junction row put 50 fF and 100 fF of extra load on p1b and
-p2b, which draw their edges' charge from the rail. With 100 fF the rail fell from 1.52 to 1.39 V at ss_cold at the
-turn-off after a 1.3 V sample, XMdischarge could not pull the gate down, and the input switch stayed on through the
-hold (389.9 mV of held error). 50 fF failed the same way and 35 fF did not. The margin against load added to these
-lines is therefore small, and any change to the switch clocks must be run at ss_cold.
-
+The switch's turn-off at ss_cold with its input at ``vdd`` depends on XMreset, because XMrelease takes ``drive`` only to
+``clock_high``. With a 1 pF floor a sample at ``vdd`` left the input switch on through the next hold at ss_cold (failure
+note Switch left on after a sample at vdd), and revision 0d30aec gives each floor 4 pF. Hand runs for attempt 7 on the
+startup_junction row, on the 1 pF floors, put 50 fF and 100 fF of extra load on p1b and p2b, which draw their edges'
+charge from ``clock_high``. With 100 fF the rail fell from 1.52 to 1.39 V at ss_cold at the turn-off after a 1.3 V
+sample, XMdischarge could not pull the gate down, and the input switch stayed on through the hold (389.9 mV of held
+error). 50 fF failed the same way and 35 fF did not. The margin against load added to these lines is therefore small,
+and any change to the switch clocks must be run at ss_cold, with the overrange bench as well as the settle bench.
