@@ -112,8 +112,8 @@ that covers each finding.
        ``vdd`` before the device that discharges it into the bottom plate conducts. In the whole circuit at ss_cold
        the main device reads 97.2 %, but the discharge device still reads 100.7 % at the turn-off after a 1.3 V sample,
        and clock overshoot set a worse figure elsewhere. The switch clocks now rise to ``clock_high`` inside ``vdd``
-       and each switch resets into a floor of its own above ``vss``, and the row reads 98.2 to 98.8 % at the four
-       locked corners and 97.5 to 99.7 % at the crossings (CI run of revision 7dc514f; attempt 6 of the attempts on
+       and each switch resets into a floor of its own above ``vss``, and the row reads 98.1 to 99.2 % at the four
+       locked corners and 97.0 to 99.6 % at the crossings (CI run of revision 46fd5d2; attempt 6 of the attempts on
        the stress row).
      - settle bench (``stress_pct``, row stress) at every corner
    * - R13
@@ -159,7 +159,7 @@ that covers each finding.
      - The n-well now follows the higher of ``vdd`` and the top plate (XMwellvdd, XMwelltop, XMwellon and
        XMwelloff), and ``bootstrap_power_up_v`` reads 0.71 V at tt (0.91 V before). The n-well itself is no longer
        forward-biased. The p-well of each switch is, while the clock lines sit between the rails during the ramp, so
-       the start-up bench reads 0.67 to 0.90 V after a 10 ns ramp and 0.40 to 0.62 V after 1 us. Seven attempts on it
+       the start-up bench reads 0.67 to 0.84 V after a 10 ns ramp and 0.38 to 0.62 V after 1 us. Seven attempts on it
        are recorded, and the row stands in signoff/pending (failure notes Bootstrap well forward bias at power-up and
        Bootstrap p-well lifted while the clock lines float).
      - settle bench (``bootstrap_power_up_v``), start-up bench (row startup_junction)
@@ -177,7 +177,7 @@ that covers each finding.
        second dip that the order cannot cure: when p2 flips the bottom plate onto ``vout``, still at ``vref``, the
        floating top plate falls to -67 mV at tt and the dummy reads 103 to 106 %. With ``vref`` at 0.6 V (see R7)
        it read 101.6 to 101.7 %. The feedback switch and its dummy now sit in a p-well on ``body_low`` above
-       ``vss``, and the row reads 98.95 to 100.09 % in fast mode and 99.1 to 101.9 % in slow mode (CI run of revision 7dc514f),
+       ``vss``, and the row reads 96.94 to 100.10 % in fast mode and 99.0 to 101.8 % in slow mode (CI run of revision 46fd5d2),
        missed at ss_cold and, in slow mode, at tt, where the top plate still dips below ``vss`` after the flip. Six attempts are recorded, and the row stands in signoff/pending (attempts on
        the sampler_stress row, section Attempts 5 and 6, and the p-well on body_low).
      - settle bench (row sampler_stress), overrange bench (row overrange_sampler_stress)
@@ -261,7 +261,7 @@ that covers each finding.
      - high
      - The start-up bench runs a 10 ns and a 1 us ramp at every locked corner in both modes and prints the largest
        forward bias of any junction in the switches, held to 0.4 V by the project's own row startup_junction. It
-       reads 0.67 to 0.90 V after 10 ns and 0.40 to 0.62 V after 1 us, and stands in signoff/pending with seven
+       reads 0.67 to 0.84 V after 10 ns and 0.38 to 0.62 V after 1 us, and stands in signoff/pending with seven
        attempts. The datasheet gives the first sample's error after ramps from 300 ns to 1 us: in fast mode it is
        within 8 mV at every locked corner from 500 ns on.
      - start-up bench (rows startup_junction and startup_sampler_stress, ``make startup``); start-up bench with
@@ -271,7 +271,7 @@ that covers each finding.
        ss_cold when the ADC switch closed onto its empty capacitor.
      - high
      - The start-up bench prints the sampler's stress from the first hold on, held to 100 % by the project's own row
-       startup_sampler_stress. With the p-well on ``body_low`` it reads 96.5 to 115.9 %, and stands in signoff/pending,
+       startup_sampler_stress. With the p-well on ``body_low`` it reads 100.04 to 118.0 %, and stands in signoff/pending,
        because the first holds after the ramp come before the amplifier regulates (failure note First hold after a
        fast supply ramp).
      - start-up bench (row startup_sampler_stress)

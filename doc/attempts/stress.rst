@@ -150,6 +150,10 @@ fs_hot    98.70       32.1, 22.9                 0.42      0.536
 In slow mode it reads 98.29 to 98.86 % at the four corners, with 0.149 mA of supply at tt (``--at slow=1``, same
 revision). The added bleeds cost about 6 uA.
 
+With the 4 pF floors of revision 0d30aec (failure note Switch left on after a sample at vdd) the CI run of revision
+46fd5d2 reads 98.27 % at tt, 99.16 % at ss_cold, 98.12 % at ff_hot and 98.53 % at fs_hot in fast mode, and 97.0 to
+99.6 % at the 24 crossings. The quieter floors take about 0.4 % of the margin at ss_cold.
+
 The switch's turn-off at ss_cold with its input at ``vdd`` depends on XMreset, because XMrelease takes ``drive`` only to
 ``clock_high``. With a 1 pF floor a sample at ``vdd`` left the input switch on through the next hold at ss_cold (failure
 note Switch left on after a sample at vdd), and revision 0d30aec gives each floor 4 pF. Hand runs for attempt 7 on the

@@ -30,31 +30,31 @@ least, typical and greatest figure, the sampled noise, start-up, mode change and
 ## Results
 
 The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made on
-a clean clone of revision 7dc514f (`signoff run` of each configuration, its spec/values.csv), in which every bench
+a clean clone of revision 46fd5d2 (`signoff run` of each configuration, its spec/values.csv), in which every bench
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
 the other blocks. The schematic figures are from `make schematic` at revision 06d592d, with `fh_core` as its schematic,
-before the switches, the clock generator and the sampler were reworked, and were not run again since. Every bench runs at reltol 1e-4, and a run ten times tighter at tt moved no
-figure by more than 0.37 % of its limit, nor a figure of the datasheet's own benches by more than 0.10 %
-(doc/tolerance.rst, `make tolerance` at revision 1e65a7e). The worst figure is over the four locked corners tt (tt, 1.8
-V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot (fs, 1.62 V, 85 C, passives high), and both
-modes where the row has them.
+before the switches, the clock generator and the sampler were reworked, and were not run again since. Every bench runs
+at reltol 1e-4, and a run ten times tighter at tt moved no figure by more than 0.57 % of its limit, nor a figure of the
+datasheet's own benches by more than 0.11 % (doc/tolerance.rst, `make tolerance` at revision 46fd5d2). The worst figure
+is over the four locked corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot
+(fs, 1.62 V, 85 C, passives high), and both modes where the row has them.
 
 | Row | Limit | tt fast | tt slow | Worst, extracted core | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
-| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 25.1 | | 32.1 (fs_hot) | 31.9 (fs_hot) | met |
-| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 72.9 | 88.0 (fs_hot) | 80.2 (fs_hot) | met |
+| settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 25.1 | | 32.2 (fs_hot) | 31.9 (fs_hot) | met |
+| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 72.9 | 87.9 (fs_hot) | 80.2 (fs_hot) | met |
 | pm_hold: hold-phase loop margin | at least 60 deg | 72.3 | 68.5 | 66.3 (ff_hot, slow) | 67.0 (ff_hot, slow) | met |
-| pm_sample: sample-phase loop margin | at least 60 deg | 70.4 | 67.5 | 64.6 (ff_hot, slow) | 65.3 (ff_hot, slow) | met |
-| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 80.8 | | 73.4 (fs_hot) | 77.1 (fs_hot) | met |
+| pm_sample: sample-phase loop margin | at least 60 deg | 70.4 | 67.4 | 64.6 (ff_hot, slow) | 65.3 (ff_hot, slow) | met |
+| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 81.3 | | 73.3 (fs_hot) | 77.1 (fs_hot) | met |
 | gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 76.5 | 76.4 | 68.0 (fs_hot, fast, 1.3 V) | | met |
 | offset_sigma: output offset sigma | at most 6 mV | 0.066 | 0.068 | 0.21 (ff_hot, slow) | | met |
-| supply_fast: supply current | at most 0.9 mA | 0.536 | | tt only | | met |
+| supply_fast: supply current | at most 0.9 mA | 0.535 | | tt only | | met |
 | supply_slow: supply current (stretch) | at most 0.15 mA | | 0.149 | tt only | | met |
-| sfdr_typical: SFDR (stretch) | at least 66 dB | 80.8 | | tt only | | met |
+| sfdr_typical: SFDR (stretch) | at least 66 dB | 81.3 | | tt only | | met |
 | function_typical: held minus input | at most 8 mV | 0.18 | 0.27 | tt only | | met |
-| function: held minus input | at most 8 mV | 0.18 | 0.27 | 0.49 (ss_cold, fast) | | met |
-| stress: largest terminal-pair voltage of the switches | at most 100 % | 98.4 | | 98.8 (ss_cold, fast) | | met |
-| model_settle: model against transistors, fast mode | at most 10 % | 8.53 | | 18.8 (ff_hot) | | missed, pending |
+| function: held minus input | at most 8 mV | 0.18 | 0.27 | 0.50 (ss_cold, fast) | | met |
+| stress: largest terminal-pair voltage of the switches | at most 100 % | 98.3 | | 99.2 (ss_cold, fast) | | met |
+| model_settle: model against transistors, fast mode | at most 10 % | 8.37 | | 18.7 (ff_hot) | | missed, pending |
 
 The gain is the least over a `vout` of 0.5, 0.9 and 1.3 V. The offset row is the sigma of 30 fixed-seed mismatch samples
 at tt, ss_cold and ff_hot, the corners that the specification's row names. The loop margins are the worst over a `vout`
@@ -63,7 +63,7 @@ where fast settling is slowest, 0.02 ns at fs_hot and 0.1 ns at ss_cold in fast 
 doc/layout.rst), but 4.2 ns at ff_hot and 6.5 ns at tt (25.4 against 19.0 ns), and 7 to 8.4 ns in slow mode. Which of
 the extracted couplings costs the settling at tt was not run apart. The 20.6 fF from `out` into `vbp` is a candidate,
 since a tail through `vbp` is also what the model misses there, but that was not tested. The supply current at the other
-corners is 0.506 to 0.553 mA in fast mode and 0.141 to 0.156 mA in slow mode (the settle runs' logs). The SFDR fell by 3
+corners is 0.506 to 0.553 mA in fast mode and 0.141 to 0.156 mA in slow mode (the settle runs' logs). The SFDR fell by about 3
 dB at tt and fs_hot with the rework of the switches and is 13 dB above its row. What moved it was not run apart.
 
 The amplifier was resized for settling at the slow, hot, low-supply end, where the first drawn core took 43.8 ns at
@@ -78,7 +78,7 @@ pair's XM2 sits at the second stage's gate-source voltage and its source at `vre
 voltage, so at fs and 85 C, where those thresholds move apart, XM2 needed the higher level for the gain row. The tail
 source pays for it at ss_cold, where an operating point of the extracted core in the gain bench's deck gives it 0.123 V
 against 0.138 V of saturation voltage, so it carries 67 uA of the 78 uA that its diode sets. Every locked row at ss_cold
-is met, and of the project's own rows sampler_stress is missed there by 0.09 % in fast mode. The feedback switch is 24 um wide, for 140 Ohm at ss_cold with both ends at 0.6 V
+is met, and of the project's own rows sampler_stress is missed there by 0.10 % in fast mode. The feedback switch is 24 um wide, for 140 Ohm at ss_cold with both ends at 0.6 V
 (doc/attempts/gain_headroom.rst).
 
 The stress row is met. The clock lines of the bootstrapped switches rise to `clock_high`, 12 kOhm below `vdd` with a 2.4
@@ -88,7 +88,7 @@ feedback switch and its dummy sit in a p-well on `body_low`, about 77 mV above `
 attempts on the stress row, and the failure notes Clock rail steps on the top plate and Switch left on after a sample at
 vdd give the two designs that failed on the way.
 
-The model row is missed at ff_hot in fast mode (18.8 %; 8.53 % at tt) and at every corner but fs_hot in slow mode (row
+The model row is missed at ff_hot in fast mode (18.7 %; 8.37 % at tt) and at every corner but fs_hot in slow mode (row
 model_settle_slow below): the model settles early there because it is one pole with a slew limit, and each output step
 of the transistors leaves a 3 mV overshoot and a slow tail through `vbp` (doc/failures/model-one-pole-bias-tail.rst).
 Two attempts are recorded in doc/attempts/model_settle.rst.
@@ -109,7 +109,7 @@ PMOS gate bar, which took the coupling from `out` into `vbp` from 24.0 to 20.6 f
 ![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
 
 The plot shows the settle bench at tt in fast mode with the extracted core, from its run in the CI run of revision
-1e65a7e (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
+46fd5d2 (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
 `vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps. After each
 opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is read just
 before the opening.
@@ -125,10 +125,10 @@ Verilator.
 
 | Corner | Closed-loop bandwidth fast / slow | SR up fast / slow | Transistors fast / slow | Model fast / slow | Error fast / slow |
 |---|---|---|---|---|---|
-| tt | 55.9 / 24.1 MHz | 83.6 / 23.3 V/us | 25.1 / 72.9 ns | 23.0 / 59.3 ns | 8.53 / 18.6 % |
-| ss_cold | 52.3 / 25.4 MHz | 83.4 / 21.7 V/us | 23.7 / 72.8 ns | 24.6 / 60.0 ns | 3.67 / 17.7 % |
-| ff_hot | 56.1 / 24.4 MHz | 80.0 / 23.1 V/us | 28.2 / 71.2 ns | 22.9 / 58.9 ns | 18.8 / 17.3 % |
-| fs_hot | 38.2 / 18.1 MHz | 55.0 / 16.4 V/us | 32.1 / 88.0 ns | 33.7 / 81.0 ns | 4.76 / 7.93 %
+| tt | 55.9 / 24.1 MHz | 83.6 / 23.3 V/us | 25.1 / 72.9 ns | 23.0 / 59.3 ns | 8.37 / 18.6 % |
+| ss_cold | 52.3 / 25.4 MHz | 83.4 / 21.7 V/us | 23.8 / 72.8 ns | 24.6 / 60.0 ns | 3.42 / 17.7 % |
+| ff_hot | 56.1 / 24.4 MHz | 80.0 / 23.1 V/us | 28.2 / 71.2 ns | 22.9 / 58.9 ns | 18.7 / 17.3 % |
+| fs_hot | 38.2 / 18.1 MHz | 55.0 / 16.4 V/us | 32.2 / 87.9 ns | 33.7 / 81.0 ns | 4.65 / 7.90 %
 
 The bandwidth falls by 2.1 to 2.3 with a quarter of the bias and the slew rate by 3.3 to 3.9, so the slow mode has
 parameters of its own. The datasheet gives every parameter, the sampled noise, start-up and mode change, and the model's
@@ -142,19 +142,19 @@ core.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|
-| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.19 | 1.72 | 0.95 | 1.50 | met |
+| clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.20 | 1.73 | 0.95 | 1.50 | met |
 | clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.47 | 0.73 | 0.35 | 0.58 | met |
-| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.09 | 1.56 | 0.85 | 1.39 | met |
-| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.54 | 0.77 | 0.43 | 0.67 | met |
-| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.80 | 1.15 | 0.63 | 1.01 | met |
-| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 98.95 | 100.09 | 99.11 | 99.36 | missed at ss_cold, pending |
-| sampler_stress: feedback switch and dummy, slow mode | at most 100 % | 100.6 | 101.9 | 99.1 | 99.8 | missed at tt and ss_cold, pending |
-| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 0.20 | 0.74 | 0.33 | 0.38 | met |
-| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 104.7 | 102.4 | 106.6 | 105.2 | missed, out of reach after seven attempts, pending |
-| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 117.9 | 111.9 | 120.5 | 111.5 | missed, out of reach after seven attempts, pending |
-| startup_junction: junction forward bias over a 10 ns or 1 us ramp, worse ramp | at most 0.4 V | 0.770 | 0.896 | 0.666 | 0.673 | missed, pending |
-| startup_sampler_stress: top-plate devices from the first hold, worse ramp and mode | at most 100 % | 114.3 | 113.1 | 115.9 | 112.5 | missed, pending |
-| model_settle_slow: model against transistors, slow mode | at most 10 % | 18.6 | 17.7 | 17.3 | 7.93 | missed, pending |
+| clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.09 | 1.56 | 0.86 | 1.39 | met |
+| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.54 | 0.78 | 0.43 | 0.68 | met |
+| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.80 | 1.16 | 0.63 | 1.01 | met |
+| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 97.95 | 100.10 | 96.94 | 98.37 | missed at ss_cold, pending |
+| sampler_stress: feedback switch and dummy, slow mode | at most 100 % | 100.6 | 101.8 | 99.0 | 99.8 | missed at tt and ss_cold, pending |
+| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 0.20 | 0.45 | 0.32 | 0.39 | met |
+| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 104.6 | 103.6 | 105.6 | 105.3 | missed, out of reach after seven attempts, pending |
+| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 117.9 | 112.0 | 120.5 | 111.5 | missed, out of reach after seven attempts, pending |
+| startup_junction: junction forward bias over a 10 ns or 1 us ramp, worse ramp | at most 0.4 V | 0.771 | 0.839 | 0.668 | 0.676 | missed, pending |
+| startup_sampler_stress: top-plate devices from the first hold, worse ramp and mode | at most 100 % | 114.7 | 113.0 | 118.0 | 114.6 | missed, pending |
+| model_settle_slow: model against transistors, slow mode | at most 10 % | 18.6 | 17.7 | 17.3 | 7.90 | missed, pending |
 | noise: sampled noise at `vout`, fast mode (design target) | at most 300 uV | 380.4 | | | | missed, pending |
 
 The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside the
@@ -180,20 +180,20 @@ the passives high (`make crossings` at revision 6fef370). After it, at revision 
 crossing settles within 31.9 ns in fast mode and 88.7 ns in slow mode, the loop margins are at least 65.7 deg in the
 hold and 63.9 deg in the sample phase, the gain is at least 67.9 dB and the SFDR at least 76.8 dB. Every crossing where
 a row failed, in the first circuit or since, is a row of signoff/crossings.toml, which CI runs whole. The figures below
-are from the CI run of revision 7dc514f, with the extracted core.
+are from the CI run of revision 46fd5d2, with the extracted core.
 
 | Row | Limit | Where | Worst | Status |
 |---|---|---|---|---|
-| settle_fast | at most 40 ns | all 24 crossings | 32.1 (fs, 1.62 V, 85 C, passives high) | met |
+| settle_fast | at most 40 ns | all 24 crossings | 32.2 (fs, 1.62 V, 85 C, passives high) | met |
 | settle_fast_mismatch: ten fixed-seed mismatch samples | at most 40 ns | fs, 1.62 V, 85 C, passives high | 31.2 to 33.1 | met |
 | gain: output 0.5 to 1.3 V | at least 66 dB | ss, ff, fs at 1.62 V, 85 C | 67.9 (fs, fast, 1.3 V) | met |
 | gain_headroom: output at 1.3 V | at least 72 dB | ss, ff, fs at 1.62 V, 85 C, and ss, fs with the passives high | 67.9 (fs), 68.0 (fs, passives high), 71.2 (ff), fast mode | missed at ff and fs, pending |
 | pm_hold | at least 60 deg | ff, fs at 1.62 V, 85 C | 68.0 (ff, slow) | met |
 | clock_p1e_lead | at least 0.3 ns | ff, 1.98 V, -40 C | 0.33 | met |
-| clock_gap_min | at least 0.3 ns | ff, 1.98 V, -40 C | 0.36 | met |
+| clock_gap_min | at least 0.3 ns | ff, 1.98 V, -40 C | 0.37 | met |
 | clock_p1e_overlap | 0.1 to 2 ns | ff, 1.98 V, -40 C | 0.73 | met |
-| stress | at most 100 % | all 24 crossings | 97.5 to 99.7 | met |
-| sampler_stress | at most 100 % | all 24 crossings | 98.9 to 100.35, above 100 % at sf and ss, 1.62 V, -40 C | missed at two, pending |
+| stress | at most 100 % | all 24 crossings | 97.0 to 99.6 | met |
+| sampler_stress | at most 100 % | all 24 crossings | 96.9 to 100.36, above 100 % at sf, 1.62 V, -40 C | missed at one, pending |
 
 The 72 dB of gain_headroom is the plan's budget line for the top of the output range at the low supply and 85 C. At fs
 XM2 keeps 0.48 V between drain and source against 0.32 V of saturation voltage, and XM6 has 0.32 V at 1.3 V out. Four

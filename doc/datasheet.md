@@ -35,8 +35,8 @@ The clock lines of the two bootstrapped switches (p1, p1b, p2 and p2b) rise to `
 to `vss`. The feedback switch and its dummy sit in an isolated p-well on `body_low`, a little above `vss`, and their
 clock lines p1e and p1eb swing from rail to rail. These rest levels keep a clock edge that couples past a rail within
 the supply of the device it drives. In a hand rerun of the settle bench's deck at tt in fast mode from the CI run of
-revision 7dc514f (extracted core) `clock_high` averages 117 mV below `vdd` and dips to 149 mV below it at the edges,
-each floor averages 55 mV and peaks at 0.22 V at its reset, and `body_low` averages 77 mV.
+revision 46fd5d2 (extracted core) `clock_high` averages 115 mV below `vdd` and dips to 206 mV below it at the edges,
+each floor averages 55 mV and peaks at 0.10 V at its reset, and `body_low` averages 77 mV.
 
 ## Pins
 
@@ -73,23 +73,24 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 ![Clock phases and ADC window](plots/timing.png)
 
 The diagram is one fast period at tt, simulated on the whole IP with the extracted core (`signoff sim
-signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision 06d592d, drawn by doc/plots/plot_timing.py), and
-was not drawn again after the switches and the clock generator were reworked. The intervals below are from the CI run of
-revision 7dc514f over the four locked corners (rows clock_delay to clock_gap_max, settle_fast and settle_slow).
+signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision 46fd5d2, drawn by doc/plots/plot_timing.py). p1 and
+p2 rise to `clock_high`, below the level of p1e. The intervals below are from the CI run of
+revision 46fd5d2 over the four locked corners (rows clock_delay to clock_gap_max, settle_fast and settle_slow).
 
 | Interval | Value |
 |---|---|
-| `clk` rising to p2 rising (the hold starts) | 0.95 to 1.72 ns |
+| `clk` rising to p2 rising (the hold starts) | 0.95 to 1.73 ns |
 | p1e falling before p1 falling | 0.35 to 0.73 ns |
-| gap between p1 and p2 | 0.43 to 1.15 ns |
-| `clk` rising to `vout` within 0.1 %, fast mode | 32.1 ns at most |
-| `clk` rising to `vout` within 0.1 %, slow mode | 88.0 ns at most |
+| gap between p1 and p2 | 0.43 to 1.16 ns |
+| `clk` rising to `vout` within 0.1 %, fast mode | 32.2 ns at most |
+| `clk` rising to `vout` within 0.1 %, slow mode | 87.9 ns at most |
 | ADC closes after `clk` rises, opens before `clk` falls | 3 ns, 2 ns |
 
 ![Settle bench at tt in fast mode](plots/settle_tt_fast.png)
 
-The settle bench at tt in fast mode with the extracted core, from the CI run of revision 1e65a7e (drawn by
-doc/plots/plot_settle.py), before the switches and the clock generator were reworked. In the sample phase `vout` rests at `vref`, and each hold settles to its sample. The two long holds carry the timed steps.
+The settle bench at tt in fast mode with the extracted core, from the CI run of revision 46fd5d2 (drawn by
+doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase `vout` rests at
+`vref`, and each hold settles to its sample. The two long holds carry the timed steps.
 
 ## Performance
 
@@ -102,68 +103,69 @@ extraction of the drawn `fh_core` (capacitance only) and the schematics of the o
 SystemVerilog model with those transistors. Where a row gives both modes, each has its own line. The configuration
 fujara_hold holds the specification's rows and the project's own, fh_core the drawn core's own sign-off, and crossings
 the rows kept from the crossings of the ranges. Every bench runs at
-reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.37 % of its limit, nor a figure of the
-noise, start-up, mode-change and timing benches by more than 0.10 % (doc/tolerance.rst, revision 1e65a7e).
+reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.57 % of its limit, nor a figure of the
+noise, start-up, mode-change, timing, power-up, mode-toggle and pins benches by more than 0.11 % (doc/tolerance.rst,
+revision 46fd5d2).
 
 <!-- rows: begin -->
-Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of revision 7dc514f.
+Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of revision 46fd5d2.
 
 | Configuration | Row | Limit | Mode | Min | Typ (tt) | Max | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| fujara_hold | settle_fast | at most 40 ns | fast | 23.7 | 25.1 | 32.1 | fs_hot | whole IP, extracted core | met |
-| fujara_hold | settle_slow | at most 160 ns | slow | 71.2 | 72.9 | 88.0 | fs_hot | whole IP, extracted core | met |
-| fujara_hold | pm_hold | at least 60 deg | fast | 70.0 | 72.3 | 75.5 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | settle_fast | at most 40 ns | fast | 23.8 | 25.1 | 32.2 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | settle_slow | at most 160 ns | slow | 71.2 | 72.9 | 87.9 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | pm_hold | at least 60 deg | fast | 70.0 | 72.2 | 75.5 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | pm_hold | at least 60 deg | slow | 66.3 | 68.5 | 70.0 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | gain | at least 66 dB | fast | 68.0 | 78.2 | 79.7 | fs_hot vout=1.3 | fh_core alone, extracted | met |
 | fujara_hold | gain | at least 66 dB | slow | 72.3 | 77.7 | 78.5 | fs_hot vout=1.3 | fh_core alone, extracted | met |
-| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0405 | 0.0656 | 0.204 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0389 | 0.0678 | 0.212 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | sfdr_fast | at least 60 dB |  | 73.4 | 80.8 | 84.2 | fs_hot | whole IP, extracted core | met |
-| fujara_hold | supply_fast | at most 0.9 mA | fast | 0.536 | 0.536 | 0.536 | tt | whole IP, extracted core | met |
+| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0402 | 0.0663 | 0.205 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0392 | 0.0679 | 0.214 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | sfdr_fast | at least 60 dB |  | 73.3 | 81.3 | 84.5 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | supply_fast | at most 0.9 mA | fast | 0.535 | 0.535 | 0.535 | tt | whole IP, extracted core | met |
 | fujara_hold | supply_slow | at most 0.15 mA | slow | 0.149 | 0.149 | 0.149 | tt | whole IP, extracted core | met, stretch |
-| fujara_hold | sfdr_typical | at least 66 dB |  | 80.8 | 80.8 | 80.8 | tt | whole IP, extracted core | met, stretch |
-| fujara_hold | model_settle | at most 10 % |  | 3.67 | 8.53 | 18.8 | ff_hot | model against the whole IP, extracted core | missed, pending |
-| fujara_hold | function_typical | at most 8 mV | fast | 0.184 | 0.184 | 0.184 | tt | whole IP, extracted core | met |
-| fujara_hold | function_typical | at most 8 mV | slow | 0.269 | 0.269 | 0.269 | tt | whole IP, extracted core | met |
-| fujara_hold | function | at most 8 mV | fast | 0.184 | 0.184 | 0.489 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | function | at most 8 mV | slow | 0.269 | 0.269 | 0.440 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | sfdr_typical | at least 66 dB |  | 81.3 | 81.3 | 81.3 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | model_settle | at most 10 % |  | 3.42 | 8.37 | 18.7 | ff_hot | model against the whole IP, extracted core | missed, pending |
+| fujara_hold | function_typical | at most 8 mV | fast | 0.179 | 0.179 | 0.179 | tt | whole IP, extracted core | met |
+| fujara_hold | function_typical | at most 8 mV | slow | 0.272 | 0.272 | 0.272 | tt | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | fast | 0.179 | 0.179 | 0.495 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | slow | 0.272 | 0.272 | 0.442 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | pm_sample | at least 60 deg | fast | 67.2 | 70.4 | 73.1 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | pm_sample | at least 60 deg | slow | 64.6 | 67.4 | 69.2 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | stress | at most 100 % | fast | 98.1 | 98.4 | 98.8 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | model_settle_slow | at most 10 % |  | 7.93 | 18.6 | 18.6 | tt | model against the whole IP, extracted core | missed, pending |
+| fujara_hold | stress | at most 100 % | fast | 98.1 | 98.3 | 99.2 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | model_settle_slow | at most 10 % |  | 7.90 | 18.6 | 18.6 | tt | model against the whole IP, extracted core | missed, pending |
 | fujara_hold | noise | at most 300 uV | fast | 380.4 | 380.4 | 380.4 | tt | whole IP, extracted core | missed, pending |
-| fujara_hold | sampler_stress | at most 100 % | fast | 99.0 | 99.0 | 100.1 | ss_cold | whole IP, extracted core | missed, pending |
-| fujara_hold | sampler_stress | at most 100 % | slow | 99.1 | 100.6 | 101.9 | ss_cold | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.0904 | 0.0904 | 0.737 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.201 | 0.201 | 0.326 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | overrange_stress | at most 100 % | fast | 101.5 | 103.5 | 106.6 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_stress | at most 100 % | slow | 102.4 | 104.7 | 105.2 | fs_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 110.7 | 117.4 | 120.5 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 110.2 | 117.9 | 120.1 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | startup_junction | at most 0.4 V | fast | 0.397 | 0.770 | 0.896 | ss_cold ramp=10n | whole IP, extracted core | missed, pending |
-| fujara_hold | startup_junction | at most 0.4 V | slow | 0.397 | 0.770 | 0.840 | ss_cold ramp=10n | whole IP, extracted core | missed, pending |
-| fujara_hold | startup_sampler_stress | at most 100 % | fast | 96.5 | 97.9 | 112.0 | ss_cold ramp=1u | whole IP, extracted core | missed, pending |
-| fujara_hold | startup_sampler_stress | at most 100 % | slow | 101.9 | 114.3 | 115.9 | ff_hot ramp=10n | whole IP, extracted core | missed, pending |
-| fujara_hold | clock_delay | at most 2 ns |  | 0.947 | 1.19 | 1.72 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | clock_p1e_lead | at least 0.3 ns |  | 0.355 | 0.471 | 0.725 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.854 | 1.09 | 1.56 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | clock_gap_min | at least 0.3 ns |  | 0.433 | 0.538 | 0.768 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | clock_gap_max | at most 2 ns |  | 0.632 | 0.798 | 1.15 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | sampler_stress | at most 100 % | fast | 96.9 | 97.9 | 100.1 | ss_cold | whole IP, extracted core | missed, pending |
+| fujara_hold | sampler_stress | at most 100 % | slow | 99.0 | 100.6 | 101.8 | ss_cold | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.0923 | 0.0923 | 0.447 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.199 | 0.199 | 0.322 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | overrange_stress | at most 100 % | fast | 102.4 | 102.5 | 105.6 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_stress | at most 100 % | slow | 103.6 | 104.6 | 105.3 | fs_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 110.6 | 117.5 | 120.5 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 110.1 | 117.9 | 120.1 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | startup_junction | at most 0.4 V | fast | 0.376 | 0.771 | 0.839 | ss_cold ramp=10n | whole IP, extracted core | missed, pending |
+| fujara_hold | startup_junction | at most 0.4 V | slow | 0.376 | 0.771 | 0.839 | ss_cold ramp=10n | whole IP, extracted core | missed, pending |
+| fujara_hold | startup_sampler_stress | at most 100 % | fast | 100.0 | 106.9 | 112.0 | ss_cold ramp=1u | whole IP, extracted core | missed, pending |
+| fujara_hold | startup_sampler_stress | at most 100 % | slow | 101.8 | 114.7 | 118.0 | ff_hot ramp=10n | whole IP, extracted core | missed, pending |
+| fujara_hold | clock_delay | at most 2 ns |  | 0.949 | 1.20 | 1.73 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | clock_p1e_lead | at least 0.3 ns |  | 0.355 | 0.472 | 0.727 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.855 | 1.09 | 1.56 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_gap_min | at least 0.3 ns |  | 0.435 | 0.540 | 0.776 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_gap_max | at most 2 ns |  | 0.634 | 0.800 | 1.16 | ss_cold | whole IP, extracted core | met |
 | fh_core | gain | at least 66 dB | fast | 68.0 | 78.2 | 79.7 | fs_hot vout=1.3 | fh_core alone, extracted | met |
 | fh_core | gain | at least 66 dB | slow | 72.3 | 77.7 | 78.5 | fs_hot vout=1.3 | fh_core alone, extracted | met |
 | crossings | gain | at least 66 dB | fast | 67.9 |  | 77.0 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
 | crossings | gain | at least 66 dB | slow | 72.2 |  | 77.0 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
 | crossings | gain_headroom | at least 72 dB | fast | 67.9 |  | 73.4 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | missed, pending |
 | crossings | gain_headroom | at least 72 dB | slow | 72.2 |  | 75.3 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
-| crossings | pm_hold | at least 60 deg | fast | 72.2 |  | 72.3 | ff_lowv_hot | whole IP, extracted core | met |
+| crossings | pm_hold | at least 60 deg | fast | 72.1 |  | 72.3 | ff_lowv_hot | whole IP, extracted core | met |
 | crossings | pm_hold | at least 60 deg | slow | 68.0 |  | 68.1 | ff_lowv_hot | whole IP, extracted core | met |
 | crossings | clock_p1e_lead | at least 0.3 ns |  | 0.329 |  | 0.329 | ff_highv_cold | whole IP, extracted core | met |
-| crossings | clock_gap_min | at least 0.3 ns |  | 0.365 |  | 0.365 | ff_highv_cold | whole IP, extracted core | met |
+| crossings | clock_gap_min | at least 0.3 ns |  | 0.367 |  | 0.367 | ff_highv_cold | whole IP, extracted core | met |
 | crossings | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.727 |  | 0.727 | ff_highv_cold | whole IP, extracted core | met |
-| crossings | settle_fast | at most 40 ns | fast | 16.6 |  | 32.1 | fs_lowv_hot_passives_high | whole IP, extracted core | met |
+| crossings | settle_fast | at most 40 ns | fast | 16.7 |  | 32.2 | fs_lowv_hot_passives_high | whole IP, extracted core | met |
 | crossings | settle_fast_mismatch | at most 36 ns | fast | 31.2 |  | 33.1 | fs_lowv_hot_passives_high sample 1 | whole IP, extracted core | met |
-| crossings | stress | at most 100 % | fast | 97.5 |  | 99.7 | sf_lowv_cold | whole IP, extracted core | met |
-| crossings | sampler_stress | at most 100 % | fast | 98.9 |  | 100.4 | sf_lowv_cold | whole IP, extracted core | missed, pending |
+| crossings | stress | at most 100 % | fast | 97.0 |  | 99.6 | ss_lowv_cold | whole IP, extracted core | met |
+| crossings | sampler_stress | at most 100 % | fast | 96.9 |  | 100.4 | sf_lowv_cold | whole IP, extracted core | missed, pending |
 <!-- rows: end -->
 
 ![Hold-phase loop gain at tt in fast mode](plots/loop_hold_tt_fast.png)
@@ -171,15 +173,15 @@ Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of r
 The hold-phase loop gain at tt in fast mode at each output level, from the loop_hold run of the sign-off run named
 above (drawn by doc/plots/plot_loop.py). The dashed line marks the phase of a 60 deg margin.
 
-The bootstrapped switches stay within the supply in normal operation (row stress, 98.2 to 98.8 %). The feedback
-switch's dummy exceeds it by up to 0.09 % at ss_cold in fast mode and 1.9 % in slow mode, and the stress rows with
-inputs at the rails are missed by up to 6.6 % and 20.5 %. These rows stand open with their recorded attempts (see Open
+The bootstrapped switches stay within the supply in normal operation (row stress, 98.1 to 99.2 %). The feedback
+switch's dummy exceeds it by up to 0.10 % at ss_cold in fast mode and 1.8 % in slow mode, and the stress rows with
+inputs at the rails are missed by up to 5.6 % and 20.5 %. These rows stand open with their recorded attempts (see Open
 items).
 
 ## Sampled noise
 
 <!-- noise: begin -->
-Typed out by records/datasheet_tables.py from `make noise` at revision 7dc514f, extracted core.
+Typed out by records/datasheet_tables.py from `make noise` at revision 46fd5d2, extracted core.
 
 | Corner | Mode | Sample phase | Hold phase | Total | Amplifier, weighted | Other sources |
 |---|---|---|---|---|---|---|
@@ -215,26 +217,26 @@ budget of 150 to 190 uV is a goal of the design, not a limit of the specificatio
 ## Start-up
 
 <!-- startup: begin -->
-Typed out by records/datasheet_tables.py from `make startup` at revision 7dc514f, extracted core.
+Typed out by records/datasheet_tables.py from `make startup` at revision 46fd5d2, extracted core.
 
 | Corner | Mode | Supply ramp | Start-up | Samples | First sample error | `vout` peak before the first hold | Junction bias | Sampler stress |
 |---|---|---|---|---|---|---|---|---|
-| tt | fast | 10 ns | 297.8 ns | 3 | 747.3 mV | 0.77 V | 0.77 V | 97.87 % |
-| tt | fast | 1 us | 97.8 ns | 1 | 0.8 mV | 0.90 V | 0.52 V | 107.78 % |
-| tt | slow | 10 ns | 797.8 ns | 2 | 99.8 mV | 0.77 V | 0.77 V | 114.30 % |
-| tt | slow | 1 us | 397.8 ns | 1 | 0.3 mV | 0.83 V | 0.52 V | 110.53 % |
-| ss_cold | fast | 10 ns | 297.8 ns | 3 | 996.2 mV | 0.51 V | 0.90 V | 104.45 % |
-| ss_cold | fast | 1 us | 97.8 ns | 1 | 0.0 mV | 0.91 V | 0.62 V | 112.00 % |
-| ss_cold | slow | 10 ns | 797.8 ns | 2 | 660.4 mV | 0.67 V | 0.84 V | 101.87 % |
-| ss_cold | slow | 1 us | 397.8 ns | 1 | 0.2 mV | 0.92 V | 0.62 V | 113.08 % |
-| ff_hot | fast | 10 ns | 397.8 ns | 4 | 712.4 mV | 0.96 V | 0.67 V | 96.50 % |
-| ff_hot | fast | 1 us | 97.8 ns | 1 | 1.2 mV | 0.82 V | 0.40 V | 104.03 % |
-| ff_hot | slow | 10 ns | 797.8 ns | 2 | 42.0 mV | 0.96 V | 0.67 V | 115.91 % |
-| ff_hot | slow | 1 us | 397.8 ns | 1 | 0.5 mV | 0.80 V | 0.40 V | 106.86 % |
-| fs_hot | fast | 10 ns | 397.8 ns | 4 | 754.1 mV | 0.68 V | 0.67 V | 98.35 % |
-| fs_hot | fast | 1 us | 97.8 ns | 1 | 0.8 mV | 0.84 V | 0.44 V | 108.74 % |
-| fs_hot | slow | 10 ns | 797.8 ns | 2 | 143.2 mV | 0.69 V | 0.67 V | 112.53 % |
-| fs_hot | slow | 1 us | 397.8 ns | 1 | 0.1 mV | 0.76 V | 0.44 V | 110.83 % |
+| tt | fast | 10 ns | 297.8 ns | 3 | 928.2 mV | 0.80 V | 0.77 V | 106.94 % |
+| tt | fast | 1 us | 97.8 ns | 1 | 0.8 mV | 0.90 V | 0.51 V | 107.80 % |
+| tt | slow | 10 ns | 797.8 ns | 2 | 92.7 mV | 0.80 V | 0.77 V | 114.72 % |
+| tt | slow | 1 us | 397.8 ns | 1 | 0.3 mV | 0.83 V | 0.51 V | 110.54 % |
+| ss_cold | fast | 10 ns | 297.8 ns | 3 | 992.1 mV | 0.65 V | 0.84 V | 105.25 % |
+| ss_cold | fast | 1 us | 97.8 ns | 1 | 0.0 mV | 0.91 V | 0.62 V | 112.01 % |
+| ss_cold | slow | 10 ns | 797.8 ns | 2 | 626.3 mV | 0.68 V | 0.84 V | 101.82 % |
+| ss_cold | slow | 1 us | 397.8 ns | 1 | 0.2 mV | 0.92 V | 0.62 V | 113.02 % |
+| ff_hot | fast | 10 ns | 397.8 ns | 4 | 925.4 mV | 0.96 V | 0.67 V | 109.23 % |
+| ff_hot | fast | 1 us | 97.8 ns | 1 | 1.3 mV | 0.81 V | 0.38 V | 104.04 % |
+| ff_hot | slow | 10 ns | 797.8 ns | 2 | 33.3 mV | 0.96 V | 0.67 V | 118.01 % |
+| ff_hot | slow | 1 us | 397.8 ns | 1 | 0.5 mV | 0.80 V | 0.38 V | 106.87 % |
+| fs_hot | fast | 10 ns | 397.8 ns | 4 | 984.2 mV | 0.69 V | 0.68 V | 100.04 % |
+| fs_hot | fast | 1 us | 97.8 ns | 1 | 0.8 mV | 0.84 V | 0.42 V | 108.80 % |
+| fs_hot | slow | 10 ns | 797.8 ns | 2 | 111.3 mV | 0.69 V | 0.68 V | 114.59 % |
+| fs_hot | slow | 1 us | 397.8 ns | 1 | 0.1 mV | 0.76 V | 0.42 V | 110.82 % |
 <!-- startup: end -->
 
 Start-up is the time from `vdd` within 1 % of its final level to the ADC opening that ends the first sample held within
@@ -251,20 +253,20 @@ ramp `vout` rises to the peak above before the clock starts, so your ADC switch 
 
 The table below gives the first sample's error after ramps between those two, from the start-up bench with the ramp
 set on the command line (`signoff sim signoff/fujara_hold.toml startup --corner CORNER --at slow=SLOW --at
-ramp=RAMP`, revision 7dc514f, extracted core). In fast mode the first sample is within 8 mV at every locked corner from
+ramp=RAMP`, revision 46fd5d2, extracted core). In fast mode the first sample is within 8 mV at every locked corner from
 a 500 ns ramp on. Discard the samples before that, or ramp `vdd` in 500 ns or more.
 
 | Supply ramp | Mode | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| 300 ns | fast | 234.3 mV | 366.0 mV | 370.7 mV | 460.5 mV |
-| 400 ns | fast | 8.66 mV | 0.57 mV | 12.2 mV | 13.6 mV |
-| 500 ns | fast | 2.79 mV | 0.89 mV | 4.32 mV | 4.31 mV |
-| 300 ns | slow | 0.92 mV | 7.07 mV | 1.53 mV | 0.89 mV |
+| 300 ns | fast | 234.6 mV | 371.4 mV | 370.5 mV | 151.8 mV |
+| 400 ns | fast | 8.68 mV | 0.40 mV | 12.2 mV | 13.6 mV |
+| 500 ns | fast | 2.81 mV | 0.91 mV | 4.33 mV | 4.32 mV |
+| 300 ns | slow | 0.93 mV | 10.0 mV | 1.53 mV | 0.91 mV |
 | 400 ns | slow | 0.44 mV | 0.09 mV | 0.71 mV | 0.27 mV |
-| 500 ns | slow | 0.33 mV | 0.19 mV | 0.53 mV | 0.02 mV |
+| 500 ns | slow | 0.34 mV | 0.19 mV | 0.54 mV | 0.03 mV |
 
-In slow mode the first sample is within 8 mV from a 300 ns ramp on. The junction bias over these runs falls from 0.50
-to 0.75 V at 300 ns to 0.44 to 0.70 V at 500 ns, and the sampler stress reads 96.5 to 113.5 %.
+In slow mode the first sample is within 8 mV from a 400 ns ramp on. The junction bias over these runs falls from 0.45
+to 0.66 V at 300 ns to 0.42 to 0.64 V at 500 ns, and the sampler stress reads 96.5 to 113.3 %.
 
 Both ramps forward-bias junctions of the bootstrapped switches by more than the project's own 0.4 V (row
 startup_junction, open). Each switch's p-well is coupled up by its junction to the deep n-well on `vdd` before any
@@ -275,13 +277,13 @@ list of open items.
 ## Mode change
 
 <!-- mode: begin -->
-Typed out by records/datasheet_tables.py from `make mode_change` at revision 7dc514f, extracted core.
+Typed out by records/datasheet_tables.py from `make mode_change` at revision 46fd5d2, extracted core.
 
 | Corner | Fast to slow | Slow to fast |
 |---|---|---|
-| tt | 1 (first error 0.28 mV) | 1 (first error 0.57 mV) |
+| tt | 1 (first error 0.28 mV) | 1 (first error 0.58 mV) |
 | ss_cold | 1 (first error 0.24 mV) | 1 (first error 0.64 mV) |
-| ff_hot | 1 (first error 0.46 mV) | 1 (first error 0.83 mV) |
+| ff_hot | 1 (first error 0.47 mV) | 1 (first error 0.82 mV) |
 | fs_hot | 1 (first error 0.08 mV) | 1 (first error 0.97 mV) |
 <!-- mode: end -->
 
@@ -292,8 +294,8 @@ so 1 means that the first sample after the change is already there. In the mode-
 ## Input range and inputs outside it
 
 The input range is 0.5 to 1.3 V. The overrange bench holds `vin` at 0 V for one sample and at `vdd` for one, with 0.9 V
-between them. The first in-range sample after either is within 0.74 mV of its input at every locked corner in both
-modes (row overrange_recovery). A sample at the rails does stress the switches beyond the supply, by up to 6.6 % in the
+between them. The first in-range sample after either is within 0.45 mV of its input at every locked corner in both
+modes (row overrange_recovery). A sample at the rails does stress the switches beyond the supply, by up to 5.6 % in the
 bootstrapped switches and 20.5 % in the feedback switch's dummy (rows overrange_stress and overrange_sampler_stress,
 both open and out of reach in the present sampling network), so keep `vin` within its range in normal use. A sample at
 `vdd` opens the input switch only through its reset, which at ss_cold and 1.62 V has little margin against the source
@@ -306,16 +308,16 @@ the bias mode inverter and `vref` the gate of the amplifier's input device, and 
 NMOS. `vin` reaches the n+ diffusions of the input switch, which sit in an isolated p-well over a deep n-well on `vdd`.
 In the sample phase that p-well follows `vin`, so a `vin` above `vdd` forward-biases the p-well into the deep n-well.
 
-The ratings below are what the IP was simulated to withstand with every row of its specification unchanged afterwards.
+The ratings below come from the runs in this section, and each note gives what the run found at the rating's edge.
 They are not the oxide limits of the 1.8 V devices, which you must also respect. The figures are from runs at revision
-7dc514f with the extracted core.
+46fd5d2 with the extracted core.
 
 | Parameter | Rating | Note |
 |---|---|---|
 | `vin` below `vss`, `vdd` on | at least -0.3 V | 0.12 uA out of the pin at -0.3 V at tt and 1.45 uA at ff_hot |
 | `vin` above `vdd`, `vdd` on | at most `vdd` + 0.4 V | set by the input switch's p-well diode, below 1 uA up to 0.46 V of forward bias at 85 C |
 | `clk`, `slow`, `vref` beyond the rails, `vdd` on | up to 0.8 V beyond either rail | gates only, no junction current |
-| `vin` and `clk` before `vdd` | allowed, through 1 kOhm and 100 Ohm | at most 6.5 nA of settled current into `vdd`, up to 0.52 mA from `vin` while the first samples are wrong |
+| `vin` and `clk` before `vdd` | allowed, through 1 kOhm and 100 Ohm | at most 6 nA of settled current into `vdd`, and the first samples after power-up are wrong |
 | Supply ramp | 10 ns to 1 us | the first sample is within 8 mV from a 500 ns ramp on, and junctions of the switches are forward-biased during the ramp |
 | `iref` | 7 to 14 uA | every row of the settle bench met at tt and fs_hot in fast mode |
 | `slow` | change only with the clock rate, at a falling `clk` edge | a change mid-hold spoils the holds until the clock rate follows |
@@ -352,26 +354,26 @@ quarter of any half period of the clock, after the edges' charging currents have
 such mean flowed out of the IP into `vdd`.
 
 <!-- powerup: begin -->
-Typed out by records/datasheet_tables.py from `make powerup` at revision 7dc514f, extracted core.
+Typed out by records/datasheet_tables.py from `make powerup` at revision 46fd5d2, extracted core.
 
 | Corner | Mode | Samples | First error | Stress | Sampler stress | Junction bias | Peak into `vdd` | Settled into `vdd` | Settled into `vin` |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 4 | 820 mV | 99.19 % | 97.94 % | 0.72 V | 0.10 mA | 0.45 nA | 2.4e+02 uA |
-| tt | slow | 2 | 719 mV | 99.06 % | 98.83 % | 0.76 V | 0.56 mA | none | 0.15 uA |
-| ss_cold | fast | 4 | 985 mV | 99.43 % | 99.71 % | 0.90 V | 0.19 mA | 0.3 nA | 5.2e+02 uA |
-| ss_cold | slow | 2 | 897 mV | 99.98 % | 103.98 % | 0.84 V | 0.44 mA | none | 5.5 uA |
-| ff_hot | fast | 4 | 356 mV | 98.08 % | 102.33 % | 0.63 V | 0.44 mA | 6.5 nA | 2.2e+02 uA |
-| ff_hot | slow | 2 | 779 mV | 98.18 % | 98.59 % | 0.64 V | 0.56 mA | none | 0.036 uA |
-| fs_hot | fast | 4 | 406 mV | 98.11 % | 99.88 % | 0.63 V | 0.25 mA | 3.3 nA | 1.3e+02 uA |
-| fs_hot | slow | 2 | 723 mV | 98.76 % | 97.81 % | 0.65 V | 0.25 mA | none | 0.069 uA |
+| tt | fast | 4 | 926 mV | 97.47 % | 104.07 % | 0.72 V | 0.14 mA | 0.36 nA | 6.7 uA |
+| tt | slow | 2 | 774 mV | 98.25 % | 100.04 % | 0.76 V | 0.54 mA | none | 0.15 uA |
+| ss_cold | fast | 3 | 991 mV | 98.67 % | 100.34 % | 0.84 V | 0.13 mA | 0.092 nA | 25 uA |
+| ss_cold | slow | 2 | 922 mV | 99.41 % | 104.50 % | 0.84 V | 0.43 mA | none | 5.5 uA |
+| ff_hot | fast | 4 | 914 mV | 97.16 % | 106.31 % | 0.61 V | 0.12 mA | 6 nA | 27 uA |
+| ff_hot | slow | 2 | 816 mV | 98.15 % | 99.30 % | 0.65 V | 0.55 mA | none | 0.037 uA |
+| fs_hot | fast | 4 | 990 mV | 97.29 % | 108.54 % | 0.61 V | 0.16 mA | 2.9 nA | 4.9 uA |
+| fs_hot | slow | 2 | 812 mV | 98.44 % | 100.08 % | 0.66 V | 0.25 mA | none | 0.018 uA |
 <!-- powerup: end -->
 
-The settled current into `clk` is below 1 nA at every corner. The largest settled current into `vin` flows within 250 ns
-after `vdd` is on, late in a hold or sample phase while the first samples are still wrong, when both switches conduct at
-once before `clock_high` has risen and `vin` drives the amplifier's output through its 1 kOhm. In a hand rerun of the
-ss_cold run in fast mode that printed each half period's mean, it is 0.21 and 0.52 mA in two windows and at most 21 nA
-from the fifth sample phase on. The junction bias and the sampler stress are those of the 10 ns ramp in the start-up
-bench, and the early inputs do not add to them. The stress of the bootstrapped switches is 98.1 to 100.0 %.
+The settled current into `clk` is below 1 nA at every corner. The largest settled current into `vin` flows once, late in
+a sample phase within the first 250 ns after `vdd` is on, while the first samples are still wrong. In a hand rerun of
+the ss_cold run in fast mode that printed each half period's mean, it is 24.6 uA in that one window and at most 30 nA
+from the sixth half period after `vdd` is on. What it charges was not traced. The junction bias is no higher than after
+the 10 ns ramp of the start-up bench at any corner, and the sampler stress is below that bench's except at ss_cold in
+slow mode (104.5 against 101.8 %). The stress of the bootstrapped switches is 97.2 to 99.4 %.
 
 The bench ramps in 10 ns because a slower ramp with `vin` present cannot be simulated at ss_cold and ff_hot in ngspice
 45. On a 1 us ramp the p-well follows `vin` above `vdd` and its diode's sidewall charge steps at 0.22 to 0.33 V of
@@ -385,14 +387,14 @@ iref_level=LEVEL`) meets settle_fast, function, supply_fast, stress and sampler_
 
 | `iref` | Settling, tt | Settling, fs_hot | Held error, tt | Held error, fs_hot | Supply current, tt | Supply current, fs_hot |
 |---|---|---|---|---|---|---|
-| 7 uA | 32.5 ns | 35.9 ns | 0.15 mV | 0.49 mV | 0.383 mA | 0.384 mA |
-| 8 uA | 29.6 ns | 34.5 ns | 0.18 mV | 0.43 mV | 0.434 mA | 0.435 mA |
-| 10 uA | 25.1 ns | 32.1 ns | 0.18 mV | 0.41 mV | 0.536 mA | 0.537 mA |
-| 12 uA | 17.0 ns | 30.4 ns | 0.18 mV | 0.42 mV | 0.636 mA | 0.638 mA |
-| 14 uA | 15.9 ns | 29.0 ns | 0.17 mV | 0.42 mV | 0.737 mA | 0.738 mA |
+| 7 uA | 32.5 ns | 36.0 ns | 0.15 mV | 0.50 mV | 0.383 mA | 0.384 mA |
+| 8 uA | 29.5 ns | 34.5 ns | 0.18 mV | 0.44 mV | 0.434 mA | 0.435 mA |
+| 10 uA | 25.1 ns | 32.2 ns | 0.18 mV | 0.42 mV | 0.535 mA | 0.536 mA |
+| 12 uA | 17.0 ns | 30.4 ns | 0.18 mV | 0.43 mV | 0.636 mA | 0.638 mA |
+| 14 uA | 15.9 ns | 29.0 ns | 0.17 mV | 0.43 mV | 0.737 mA | 0.738 mA |
 
 The settling time at tt drops from 25.1 to 17.0 ns between 10 and 12 uA, and why it drops in one step was not
-traced. The stress rows read 98.4 to 98.7 % and the sampler stress 98.95 to 99.4 %. Slow mode, the
+traced. The stress rows read 98.3 to 98.5 % and the sampler stress 97.7 to 99.0 %. Slow mode, the
 other corners and levels outside 7 to 14 uA were not run.
 
 ### A change of slow without the clock
@@ -404,8 +406,8 @@ CORNER`.
 
 | Sample | 3 | 4 (`slow` rises) | 5 | 6 | 7 | 8 (`slow` falls) | 9 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.16 mV | 23.9 mV | 7.69 mV | 6.34 mV | 7.04 mV | 45.7 mV | 0.18 mV |
-| ss_cold | 0.32 mV | 13.2 mV | 31.3 mV | 20.7 mV | 30.6 mV | 51.2 mV | 0.45 mV |
+| tt | 0.16 mV | 23.9 mV | 7.74 mV | 6.34 mV | 7.08 mV | 45.7 mV | 0.18 mV |
+| ss_cold | 0.32 mV | 13.2 mV | 31.7 mV | 20.5 mV | 31.0 mV | 50.9 mV | 0.45 mV |
 
 A change in the middle of a hold spoils that hold at both corners, and the fast clock in slow mode spoils every hold at
 ss_cold and comes within 1 mV of the 8 mV band at tt. The first sample after `slow` falls is within 0.5 mV. Change
@@ -415,14 +417,14 @@ ss_cold and comes within 1 mV of the 8 mV band at tt. The first sample after `sl
 
 | Corner | Fast mode | Slow mode |
 |---|---|---|
-| tt | 0.536 mA | 0.149 mA |
+| tt | 0.535 mA | 0.149 mA |
 | ss_cold | 0.506 mA | 0.141 mA |
 | ff_hot | 0.553 mA | 0.156 mA |
-| fs_hot | 0.537 mA | 0.147 mA |
+| fs_hot | 0.536 mA | 0.146 mA |
 
 The current is the mean of `vdd` and `iref` over two periods, from the settle bench with the extracted core (rows
 supply_fast and supply_slow at tt; the other corners are read from the settle runs' logs of the CI run of revision
-7dc514f). The slow mode's stretch row of 0.15 mA holds at tt, and ff_hot draws 0.156 mA.
+46fd5d2). The slow mode's stretch row of 0.15 mA holds at tt, and ff_hot draws 0.156 mA.
 
 ## Area
 
@@ -460,7 +462,7 @@ ff_hot and in slow mode, because each output step leaves a 3 mV overshoot and a 
 one-pole hold cannot show (rows model_settle and model_settle_slow, open, doc/attempts/model_settle.rst).
 
 <!-- model: begin -->
-Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision 7dc514f.
+Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision 46fd5d2.
 
 | Parameter | tt fast | ss_cold fast | ff_hot fast | fs_hot fast | tt slow | ss_cold slow | ff_hot slow | fs_hot slow |
 |---|---|---|---|---|---|---|---|---|
@@ -471,10 +473,10 @@ Typed out by records/datasheet_tables.py from the model bench's logs of the CI r
 | A0 (dB) | 78.2 | 79.7 | 75.3 | 71.6 | 77.7 | 78.5 | 76.0 | 74.0 |
 | Offset (mV) | -0.602 | -0.409 | -0.774 | -1.58 | -0.125 | -0.108 | -0.135 | -0.235 |
 | beta | 0.803 | 0.804 | 0.786 | 0.812 | 0.833 | 0.857 | 0.814 | 0.840 |
-| Settling, transistors (ns) | 25.1 | 23.7 | 28.2 | 32.1 | 72.9 | 72.8 | 71.2 | 88.0 |
+| Settling, transistors (ns) | 25.1 | 23.8 | 28.2 | 32.2 | 72.9 | 72.8 | 71.2 | 87.9 |
 | Settling, model (ns) | 23.0 | 24.6 | 22.9 | 33.7 | 59.3 | 60.0 | 58.9 | 81.0 |
-| Hold delay (ns) | 1.19 | 1.72 | 0.947 | 1.50 | 1.19 | 1.72 | 0.947 | 1.50 |
-| Settling error, model against transistors (%) | 8.53 | 3.67 | 18.8 | 4.76 | 18.6 | 17.7 | 17.3 | 7.93 |
+| Hold delay (ns) | 1.20 | 1.73 | 0.949 | 1.50 | 1.20 | 1.73 | 0.949 | 1.50 |
+| Settling error, model against transistors (%) | 8.37 | 3.42 | 18.7 | 4.65 | 18.6 | 17.6 | 17.3 | 7.90 |
 <!-- model: end -->
 
 The model takes beta from the fast mode's divider in both modes, because its capacitances are one set. In slow mode
@@ -483,7 +485,7 @@ the input pair's capacitance is lower and the transistors' beta is 0.03 to 0.05 
 ## Records by the model
 
 <!-- records: begin -->
-Typed out by records/datasheet_tables.py from `make model-records` at revision 7dc514f, with the parameters of the CI run of revision 7dc514f.
+Typed out by records/datasheet_tables.py from `make model-records` at revision 46fd5d2, with the parameters of the CI run of revision 46fd5d2.
 
 | Corner | SFDR, 4096 samples | Mode | Offset | Gain error | Deviation from a line | Largest held error |
 |---|---|---|---|---|---|---|
@@ -526,19 +528,19 @@ function_typical).
 ## Open items
 
 The items below stand in signoff/pending with their reasons and recorded attempts. The figures are from the CI run of
-revision 7dc514f with the extracted core, over the four locked corners and, for the crossings' rows, the 24 crossings.
+revision 46fd5d2 with the extracted core, over the four locked corners and, for the crossings' rows, the 24 crossings.
 No release can be cut while they are open, except a row that three recorded attempts show out of reach.
 
 | Item | Figure | Record |
 |---|---|---|
-| sampler_stress | up to 100.09 % in fast mode and 101.9 % in slow mode in the feedback switch's dummy (up to 100.35 % at the crossings) | attempts on the sampler_stress row |
-| overrange_stress, overrange_sampler_stress | up to 106.6 % and 120.5 % with inputs at the rails, out of reach in the present sampling network after seven attempts | attempts on the overrange stress rows |
-| startup_junction | 0.67 to 0.90 V of junction forward bias after a 10 ns supply ramp and 0.40 to 0.62 V after 1 us, against the project's 0.4 V | attempts on the startup_junction row |
-| startup_sampler_stress | up to 115.9 % in the feedback switch's dummy on the first holds after power-up | failure note First hold after a fast supply ramp |
+| sampler_stress | up to 100.10 % in fast mode and 101.8 % in slow mode in the feedback switch's dummy (up to 100.36 % at the crossings) | attempts on the sampler_stress row |
+| overrange_stress, overrange_sampler_stress | up to 105.6 % and 120.5 % with inputs at the rails, out of reach in the present sampling network after seven attempts | attempts on the overrange stress rows |
+| startup_junction | 0.67 to 0.84 V of junction forward bias after a 10 ns supply ramp and 0.38 to 0.62 V after 1 us, against the project's 0.4 V | attempts on the startup_junction row |
+| startup_sampler_stress | up to 118.0 % in the feedback switch's dummy on the first holds after power-up | failure note First hold after a fast supply ramp |
 | gain_headroom (crossings) | 67.9 dB at fs, 1.62 V, 85 C with `vout` at 1.3 V, against the 72 dB budget | attempts on the gain at fs and 85 C |
 | noise (the design's target) | 380.4 uV rms at tt in fast mode, against 300 uV | attempts on the sampled noise |
-| model_settle, model_settle_slow | the model up to 18.8 % from the transistors in fast mode and 18.6 % in slow mode, against 10 % | attempts on the model's settling against the transistors |
-| bootstrap_power_up | up to 0.81 V of junction forward bias during the supply ramp in the settle bench | signoff/pending |
+| model_settle, model_settle_slow | the model up to 18.7 % from the transistors in fast mode and 18.6 % in slow mode, against 10 % | attempts on the model's settling against the transistors |
+| bootstrap_power_up | up to 0.77 V of junction forward bias during the supply ramp in the settle bench | signoff/pending |
 | mim_plate_coupling (a tool item) | Magic counts 36.9 fF of Cc's plates twice; without it the sample loop keeps 62.7 deg at tt, 1.8 V, 85 C with the passives low, against the design's 63 deg | doc/layout.rst |
 | powerup_slow_ramp (a tool item) | a 1 us supply ramp with `vin` present stops in ngspice 45 at ss_cold and ff_hot | failure note Power-up stop on the p-well diode |
 | The design review's R28 and R29 | not repaired yet: the model scored on both holds and the model testbench's hold-off check | signoff/pending |
