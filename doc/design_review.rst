@@ -136,7 +136,9 @@ that covers each finding.
        still read 104 to 108 % and the top-plate devices 114 to 121 % there in fast mode. Seven attempts are recorded,
        and their analysis shows both rows out of reach in the present sampling network, because the output sits near
        ``vdd`` after a sample at ``vdd`` and the flip carries it to the bottom plate (attempts on the overrange stress
-       rows, section Why the rows are out of reach). Both rows stand in signoff/pending.
+       rows, section Why the rows are out of reach). Both rows stand in signoff/pending. The switch clocks' rework
+       first left the input switch on after a sample at ``vdd`` at ss_cold (270 mV of recovery error), and each reset
+       now has a 4 pF floor, which brings the recovery to 0.45 mV (failure note Switch left on after a sample at vdd).
      - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
        overrange_recovery, overrange_stress, overrange_sampler_stress)
    * - R15
