@@ -21,7 +21,7 @@ XMrelease drive on clock_high clock_high sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf
 XMreset bot onb floor vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers XMfollow at turn-off
 XMcharge top gate vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top back at vdd within 5 ns
 * Rest bot on a floor of its own a little above vss
-* Each switch resets into its own floor, which is quiet again by the time the switch closes, so the boost
+* Each switch resets into its own floor, whose capacitor holds a reset's bump near 50 mV, so the boost
 * keeps nearly the whole supply while no device holds a full supply between gate and top.
 XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=13 $ about 12 kOhm, 30 to 60 mV with the bleed and the resets
 XMbleed clock_high clock_high floor vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 3 uA, the floor with the clock stopped and the load that sets clock_high

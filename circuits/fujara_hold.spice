@@ -36,6 +36,8 @@ Cw_p1eb p1eb vss 6f $ route to the dummy beside the feedback switch
 Cw_p2 p2 vss 6f $ about 30 um of clock route to the flip switch
 Cw_p2b p2b vss 6f $ as p2
 Cw_clk clk vss 10f $ pin route to the clock generator
+Cw_clock_high clock_high vss 12f $ about 60 um of rail from the clock generator to both switches
+Cw_body_low body_low vss 6f $ route from the clock generator to the sampler's p-well
 .ends fujara_hold_open
 
 .subckt fujara_hold vdd vss vin vout vref iref clk slow
