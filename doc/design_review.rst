@@ -138,9 +138,10 @@ that covers each finding.
        ``vdd`` after a sample at ``vdd`` and the flip carries it to the bottom plate (attempts on the overrange stress
        rows, section Why the rows are out of reach). Both rows stand in signoff/pending. The switch clocks' rework
        first left the input switch on after a sample at ``vdd`` at ss_cold (270 mV of recovery error), and each reset
-       now has a 4 pF floor, which brings the recovery to 0.45 mV (failure note Switch left on after a sample at vdd).
+       now has a 4 pF floor, which brings the recovery to 0.45 mV, and to at most 0.47 mV at the 24 crossings in fast
+       mode (failure note Switch left on after a sample at vdd).
      - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
-       overrange_recovery, overrange_stress, overrange_sampler_stress)
+       overrange_recovery, overrange_stress, overrange_sampler_stress); overrange bench at the 24 crossings, by hand
    * - R15
      - No simulator tolerance was set, so ngspice ran at reltol 1e-3, about the settle band, and SFDR, ``error_mv``,
        ``idd_ma`` and ``stress_pct`` moved by up to 20 dB, 0.35 mV, 18 uA and 3 % at reltol 1e-5.

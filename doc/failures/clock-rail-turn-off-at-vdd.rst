@@ -38,3 +38,7 @@ after a fast ramp neither switch opened and 0.52 mA flowed from ``vin`` in the p
 the least margin at the low supply. The 4 pF floor is adopted in revision 0d30aec. It costs two MIM plates of 44.5 um
 square, which can lie over the switches, and leaves ``clock_high`` as fast as before. A clamp from the bottom plate to
 ``vss`` enabled by ``onb`` did not help (269 mV), because the stalled gate, not the bottom plate, holds the switch on.
+
+The overrange bench at the 24 crossings of the ranges in fast mode, run on a copy of the crossings' configuration
+with the bench added (revision 9a69f8d, extracted core), reads a recovery of at most 0.47 mV, at ss, 1.62 V, -40 C.
+Slow mode and mismatch were not run there.

@@ -295,7 +295,7 @@ so 1 means that the first sample after the change is already there. In the mode-
 
 The input range is 0.5 to 1.3 V. The overrange bench holds `vin` at 0 V for one sample and at `vdd` for one, with 0.9 V
 between them. The first in-range sample after either is within 0.45 mV of its input at every locked corner in both
-modes (row overrange_recovery). A sample at the rails does stress the switches beyond the supply, by up to 5.6 % in the
+modes (row overrange_recovery), and within 0.47 mV at the 24 crossings of the ranges in fast mode (revision 9a69f8d). A sample at the rails does stress the switches beyond the supply, by up to 5.6 % in the
 bootstrapped switches and 20.5 % in the feedback switch's dummy (rows overrange_stress and overrange_sampler_stress,
 both open and out of reach in the present sampling network), so keep `vin` within its range in normal use. A sample at
 `vdd` opens the input switch only through its reset, which at ss_cold and 1.62 V has little margin against the source
