@@ -44,6 +44,9 @@ for process in ("tt", "ss", "ff", "sf", "fs"):
 corners.append({"name": "tt_passives_high_cold", "process": "tt", "vdd": 1.8, "temp": -40, "res": "high", "cap": "high"})
 corners.append({"name": "tt_passives_low_hot", "process": "tt", "vdd": 1.8, "temp": 85, "res": "low", "cap": "low"})
 
+# Add the lowest floor under the boost capacitors against the slowest gate at turn-on
+corners.append({"name": "ss_lowv_cold_passives_low", "process": "ss", "vdd": 1.62, "temp": -40, "res": "low", "cap": "low"})
+
 # Add the slow end of fast settling: the constant bias current gives the least gm at the low supply and hot
 for process in ("ss", "fs"):
     corners.append({"name": f"{process}_lowv_hot_passives_high", "process": process, "vdd": 1.62, "temp": 85,
