@@ -112,9 +112,9 @@ that covers each finding.
        ``vdd`` before the device that discharges it into the bottom plate conducts. In the whole circuit at ss_cold
        the main device reads 97.2 %, but the discharge device still reads 100.7 % at the turn-off after a 1.3 V sample,
        and clock overshoot set a worse figure elsewhere. The switch clocks now rise to ``clock_high`` inside ``vdd``
-       and each switch resets into a floor of its own above ``vss``, and the row reads 98.1 to 99.2 % at the four
-       locked corners and 97.0 to 99.6 % at the crossings (CI run of revision 46fd5d2; attempt 6 of the attempts on
-       the stress row).
+       and each switch resets into a floor of its own above ``vss``, and the row reads 96.2 to 98.0 % at the four
+       locked corners and 94.7 to 99.1 % at the 25 crossings, in both modes (sign-off run of revision 15c96af;
+       attempt 6 of the attempts on the stress row, with the floors of S1).
      - settle bench (``stress_pct``, row stress) at every corner
    * - R13
      - At 1.62 V and 85 C with ``vout`` at 1.3 V the gain bench read 66.5 dB at ff and 60.3 dB at fs, and the hold
@@ -138,10 +138,10 @@ that covers each finding.
        ``vdd`` after a sample at ``vdd`` and the flip carries it to the bottom plate (attempts on the overrange stress
        rows, section Why the rows are out of reach). Both rows stand in signoff/pending. The switch clocks' rework
        first left the input switch on after a sample at ``vdd`` at ss_cold (270 mV of recovery error), and each reset
-       now has a 4 pF floor, which brings the recovery to 0.45 mV, and to at most 0.47 mV at the 24 crossings in fast
+       now has a 4 pF floor, which brings the recovery to 0.45 mV, and to at most 0.54 mV at the 25 crossings in fast
        mode (failure note Switch left on after a sample at vdd).
      - clock bench (rows clock_p1e_overlap, clock_p1e_lead, clock_gap_min, clock_gap_max), overrange bench (rows
-       overrange_recovery, overrange_stress, overrange_sampler_stress); overrange bench at the 24 crossings, by hand
+       overrange_recovery, overrange_stress, overrange_sampler_stress); overrange bench at the 25 crossings, by hand
    * - R15
      - No simulator tolerance was set, so ngspice ran at reltol 1e-3, about the settle band, and SFDR, ``error_mv``,
        ``idd_ma`` and ``stress_pct`` moved by up to 20 dB, 0.35 mV, 18 uA and 3 % at reltol 1e-5.
@@ -299,3 +299,9 @@ that covers each finding.
        remaining 20.6 fF lie inside XM6. The bias diode at twice its first current halves ``vbp``'s recovery, and the
        drawing now costs 0.02 ns at fs_hot (doc/layout.rst, doc/failures/core-bias-recovery.rst).
      - settle bench at fs_hot with ``fh_core`` as its schematic and extracted, side by side in doc/layout.rst
+   * - S1
+     - At ss, 1.62 V, -40 C, passives low, XMboost read 100.4 % at turn-on, its gate 58 mV behind the
+       bottom plate.
+     - low
+     - Floor resistors of 24 kOhm (floor 50 to 110 mV).
+     - crossings row stress; row stress_slow

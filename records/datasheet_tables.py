@@ -70,7 +70,8 @@ def limit_text(row):
 
 
 def number(value):
-    return f"{value:#.3g}" if abs(value) < 100 else f"{value:.1f}"
+    # Three significant digits would print 99.996 as "100."
+    return f"{value:#.3g}" if abs(value) < 99.95 else f"{value:.1f}"
 
 
 def rows_table(folder):

@@ -34,6 +34,11 @@ The devices that set the lag move the figure by 0.2 to 0.4 % each. The narrower 
 and still reads 100.02 %, while the 24 kOhm floor gives 1.6 % with the lag unchanged (62 mV). In slow mode the adopted
 floor reads 99.09 % at this corner, and 99.17 % at a ten times tighter reltol.
 
-The higher floor takes about 50 mV from the boost at tt. The SFDR falls by about 1 dB, to 80.3 dB at tt and 72.5 dB at
-fs_hot, and settling, the held error and the turn-off after a sample at ``vdd`` at ss_cold (at most 0.45 mV of
-recovery) do not move.
+The higher floor takes about 50 mV from the boost at tt. In the sign-off run of revision 15c96af the SFDR falls by about
+1 dB, to 80.3 dB at tt and 72.5 dB at fs_hot, while settling, the held error and the turn-off after a sample at
+``vdd`` do not move. The recovery after that sample is at most 0.45 mV at the locked corners and 0.54 mV at the 25
+crossings in fast mode, highest at the new one. The stress row reads 96.2
+to 98.0 % at the locked corners and 94.7 to 99.1 % at the 25 crossings, in both modes. Of the open rows, sampler_stress
+moves from 100.10 to 100.12 % at ss_cold in fast mode (100.089 to 100.111 % at reltol 1e-5) and from 101.82 to 101.73 %
+in slow mode, overrange_stress falls by 0.3 to 2.8 %, overrange_sampler_stress rises by at most 0.16 %, and the
+start-up rows do not rise.

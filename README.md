@@ -29,8 +29,8 @@ least, typical and greatest figure, the sampled noise, start-up, mode change and
 
 ## Results
 
-The figures below come from two runs. The extracted-core figures are from the whole sign-off run that `.ci/run` made on
-a clean clone of revision 46fd5d2 (`signoff run` of each configuration, its spec/values.csv), in which every bench
+The figures below come from two runs. The extracted-core figures are from the whole sign-off run of revision 15c96af on
+a clean clone (`signoff run` of each configuration, its spec/values.csv), in which every bench
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
 the other blocks. The schematic figures are from `make schematic` at revision 06d592d, with `fh_core` as its schematic,
 before the switches, the clock generator and the sampler were reworked, and were not run again since. Every bench runs
@@ -42,19 +42,19 @@ is over the four locked corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C
 | Row | Limit | tt fast | tt slow | Worst, extracted core | Worst, schematic | Status |
 |---|---|---|---|---|---|---|
 | settle_fast: 0.8 V step to 0.1 % | at most 40 ns | 25.1 | | 32.2 (fs_hot) | 31.9 (fs_hot) | met |
-| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 72.9 | 87.9 (fs_hot) | 80.2 (fs_hot) | met |
-| pm_hold: hold-phase loop margin | at least 60 deg | 72.3 | 68.5 | 66.3 (ff_hot, slow) | 67.0 (ff_hot, slow) | met |
+| settle_slow: 0.8 V step to 0.1 % | at most 160 ns | | 72.9 | 88.0 (fs_hot) | 80.2 (fs_hot) | met |
+| pm_hold: hold-phase loop margin | at least 60 deg | 72.2 | 68.5 | 66.3 (ff_hot, slow) | 67.0 (ff_hot, slow) | met |
 | pm_sample: sample-phase loop margin | at least 60 deg | 70.4 | 67.4 | 64.6 (ff_hot, slow) | 65.3 (ff_hot, slow) | met |
-| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 81.3 | | 73.3 (fs_hot) | 77.1 (fs_hot) | met |
+| sfdr_fast: SFDR at 4.84 MHz | at least 60 dB | 80.3 | | 72.5 (fs_hot) | 77.1 (fs_hot) | met |
 | gain: open-loop DC gain, output 0.5 to 1.3 V | at least 66 dB | 76.5 | 76.4 | 68.0 (fs_hot, fast, 1.3 V) | | met |
 | offset_sigma: output offset sigma | at most 6 mV | 0.066 | 0.068 | 0.21 (ff_hot, slow) | | met |
 | supply_fast: supply current | at most 0.9 mA | 0.535 | | tt only | | met |
-| supply_slow: supply current (stretch) | at most 0.15 mA | | 0.149 | tt only | | met |
-| sfdr_typical: SFDR (stretch) | at least 66 dB | 81.3 | | tt only | | met |
+| supply_slow: supply current (stretch) | at most 0.15 mA | | 0.148 | tt only | | met |
+| sfdr_typical: SFDR (stretch) | at least 66 dB | 80.3 | | tt only | | met |
 | function_typical: held minus input | at most 8 mV | 0.18 | 0.27 | tt only | | met |
-| function: held minus input | at most 8 mV | 0.18 | 0.27 | 0.50 (ss_cold, fast) | | met |
-| stress: largest terminal-pair voltage of the switches | at most 100 % | 98.3 | | 99.2 (ss_cold, fast) | | met |
-| model_settle: model against transistors, fast mode | at most 10 % | 8.37 | | 18.7 (ff_hot) | | missed, pending |
+| function: held minus input | at most 8 mV | 0.18 | 0.27 | 0.49 (ss_cold, fast) | | met |
+| stress and stress_slow: largest terminal-pair voltage of the switches | at most 100 % | 96.4 | 96.5 | 98.0 (ss_cold, slow) | | met |
+| model_settle: model against transistors, fast mode | at most 10 % | 8.51 | | 18.8 (ff_hot) | | missed, pending |
 
 The gain is the least over a `vout` of 0.5, 0.9 and 1.3 V. The offset row is the sigma of 30 fixed-seed mismatch samples
 at tt, ss_cold and ff_hot, the corners that the specification's row names. The loop margins are the worst over a `vout`
@@ -64,7 +64,8 @@ doc/layout.rst), but 4.2 ns at ff_hot and 6.5 ns at tt (25.4 against 19.0 ns), a
 the extracted couplings costs the settling at tt was not run apart. The 20.6 fF from `out` into `vbp` is a candidate,
 since a tail through `vbp` is also what the model misses there, but that was not tested. The supply current at the other
 corners is 0.506 to 0.553 mA in fast mode and 0.141 to 0.156 mA in slow mode (the settle runs' logs). The SFDR fell by about 3
-dB at tt and fs_hot with the rework of the switches and is 13 dB above its row. What moved it was not run apart.
+dB at tt and fs_hot with the rework of the switches and by about 1 dB more with the 24 kOhm floors, which take about 50 mV
+from the boost at tt, and is 12.5 dB above its row. What moved it in the rework was not run apart.
 
 The amplifier was resized for settling at the slow, hot, low-supply end, where the first drawn core took 43.8 ns at
 fs_hot on its extraction: the tail (XM5) at 80 uA in eight 10/1 units, the bias diode XMP0 at twice its first current,
@@ -81,12 +82,13 @@ against 0.138 V of saturation voltage, so it carries 67 uA of the 78 uA that its
 is met, and of the project's own rows sampler_stress is missed there by 0.10 % in fast mode. The feedback switch is 24 um wide, for 140 Ohm at ss_cold with both ends at 0.6 V
 (doc/attempts/gain_headroom.rst).
 
-The stress row is met. The clock lines of the bootstrapped switches rise to `clock_high`, 12 kOhm below `vdd` with a 2.4
-pF reservoir, so no edge takes a gate past the supply of its body, and each switch resets into a floor of its own, 12
-kOhm and 4 pF a little above `vss`, so that no device holds the whole supply from gate to source in the off state. The
-feedback switch and its dummy sit in a p-well on `body_low`, about 77 mV above `vss`. Six attempts are recorded in the
-attempts on the stress row, and the failure notes Clock rail steps on the top plate and Switch left on after a sample at
-vdd give the two designs that failed on the way.
+The stress row is met in both modes. The clock lines of the bootstrapped switches rise to `clock_high`, 12 kOhm below
+`vdd` with a 2.4 pF reservoir, so no edge takes a gate past the supply of its body. Each switch resets into a floor of
+its own, 24 kOhm and 4 pF, 50 to 110 mV above `vss`, so that no device holds the whole supply from gate to source in
+the off state, and the boost charge leaves room for the gate's lag behind the bottom plate at turn-on. The feedback
+switch and its dummy sit in a p-well on `body_low`, about 77 mV above `vss`. Six attempts are recorded in the attempts
+on the stress row, and the failure notes Clock rail steps on the top plate, Switch left on after a sample at vdd and
+Input switch above the supply with the passives low give the designs that failed on the way.
 
 The model row is missed at ff_hot in fast mode (18.7 %; 8.37 % at tt) and at every corner but fs_hot in slow mode (row
 model_settle_slow below): the model settles early there because it is one pole with a slew limit, and each output step
@@ -108,8 +110,8 @@ PMOS gate bar, which took the coupling from `out` into `vbp` from 24.0 to 20.6 f
 
 ![Settle bench at tt in fast mode](doc/plots/settle_tt_fast.png)
 
-The plot shows the settle bench at tt in fast mode with the extracted core, from its run in the CI run of revision
-46fd5d2 (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
+The plot shows the settle bench at tt in fast mode with the extracted core, from its run in the sign-off run of revision
+15c96af (drawn by doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase
 `vout` rests at `vref`. Each hold settles to the sample, and the two long holds carry the timed steps. After each
 opening the ADC capacitor jumps by the channel charge of the bench's own ADC switch, and the held value is read just
 before the opening.
@@ -173,18 +175,18 @@ with about 140 uA in the tail, which the slow mode's 0.15 mA cannot carry.
 
 ### Crossings
 
-`make crossings` runs the gain, loop, clock, settle (both modes) and SFDR benches outside CI at the 24 crossings of the
-ranges: each process corner at each supply end and temperature end, tt with the passives at each end, and ss and fs at
-1.62 V and 85 C with the passives high. Before the resize the worst fast settling was 43.8 ns at fs, 1.62 V, 85 C with
+`make crossings` runs the gain, loop, clock, settle (both modes) and SFDR benches outside CI at the 25 crossings of the
+ranges: each process corner at each supply end and temperature end, tt with the passives at each end, ss and fs at
+1.62 V and 85 C with the passives high, and ss at 1.62 V and -40 C with the passives low. Before the resize the worst fast settling was 43.8 ns at fs, 1.62 V, 85 C with
 the passives high (`make crossings` at revision 6fef370). After it, at revision c59e183 (doc/crossings.rst), every
 crossing settles within 31.9 ns in fast mode and 88.7 ns in slow mode, the loop margins are at least 65.7 deg in the
 hold and 63.9 deg in the sample phase, the gain is at least 67.9 dB and the SFDR at least 76.8 dB. Every crossing where
 a row failed, in the first circuit or since, is a row of signoff/crossings.toml, which CI runs whole. The figures below
-are from the CI run of revision 46fd5d2, with the extracted core.
+are from the sign-off run of revision 15c96af, with the extracted core. doc/crossings.rst predates the 25th crossing.
 
 | Row | Limit | Where | Worst | Status |
 |---|---|---|---|---|
-| settle_fast | at most 40 ns | all 24 crossings | 32.2 (fs, 1.62 V, 85 C, passives high) | met |
+| settle_fast | at most 40 ns | all 25 crossings | 32.2 (fs, 1.62 V, 85 C, passives high) | met |
 | settle_fast_mismatch: ten fixed-seed mismatch samples | at most 40 ns | fs, 1.62 V, 85 C, passives high | 31.2 to 33.1 | met |
 | gain: output 0.5 to 1.3 V | at least 66 dB | ss, ff, fs at 1.62 V, 85 C | 67.9 (fs, fast, 1.3 V) | met |
 | gain_headroom: output at 1.3 V | at least 72 dB | ss, ff, fs at 1.62 V, 85 C, and ss, fs with the passives high | 67.9 (fs), 68.0 (fs, passives high), 71.2 (ff), fast mode | missed at ff and fs, pending |
@@ -192,8 +194,8 @@ are from the CI run of revision 46fd5d2, with the extracted core.
 | clock_p1e_lead | at least 0.3 ns | ff, 1.98 V, -40 C | 0.33 | met |
 | clock_gap_min | at least 0.3 ns | ff, 1.98 V, -40 C | 0.37 | met |
 | clock_p1e_overlap | 0.1 to 2 ns | ff, 1.98 V, -40 C | 0.73 | met |
-| stress | at most 100 % | all 24 crossings | 97.0 to 99.6 | met |
-| sampler_stress | at most 100 % | all 24 crossings | 96.9 to 100.36, above 100 % at sf, 1.62 V, -40 C | missed at one, pending |
+| stress, both modes | at most 100 % | all 25 crossings | 94.7 to 99.1, highest at ss, 1.62 V, -40 C, passives low, slow mode | met |
+| sampler_stress | at most 100 % | all 25 crossings | 96.9 to 100.30, above 100 % at sf, 1.62 V, -40 C and at ss, 1.62 V, -40 C, passives low | missed at two, pending |
 
 The 72 dB of gain_headroom is the plan's budget line for the top of the output range at the low supply and 85 C. At fs
 XM2 keeps 0.48 V between drain and source against 0.32 V of saturation voltage, and XM6 has 0.32 V at 1.3 V out. Four
@@ -280,7 +282,7 @@ project's sign-off command.
 | `make layout` | Draws `fh_core` from layout/fh_core.tcl into build/layout/fh_core.gds |
 | `make extract` | Extracts `fh_core` and merges its parallel fingers into build/extracted/fh_core_merged.spice (layout/merge_fingers.py), the netlist that every bench simulates |
 | `make tolerance` | Runs every bench at tt in fast mode at reltol 1e-4 and 1e-5 and records the moves in doc/tolerance.rst |
-| `make crossings` | Runs the gain, loop, clock, settle and SFDR benches at the 24 crossings of the ranges, outside CI, and records doc/crossings.rst (`JOBS=8` for eight cores) |
+| `make crossings` | Runs the gain, loop, clock, settle and SFDR benches at the 25 crossings of the ranges, outside CI, and records doc/crossings.rst (`JOBS=8` for eight cores) |
 | `make schematic` | Runs the benches of the extracted-core rows with `fh_core` as its schematic, every corner, into build/schematic/ |
 | `make benches` | Types out the settle and overrange benches' schedules and the stress and junction probes (benches/gen_settle.py) after a change to the switches |
 | `make circuits` | Types out circuits/fh_clkgen.spice from circuits/gen_clkgen.py |

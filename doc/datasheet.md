@@ -31,7 +31,7 @@ closes while the flip switch is still closed, then the flip switch opens and the
 rests near `vref`, so your ADC switch must be open then.
 
 The clock lines of the two bootstrapped switches (p1, p1b, p2 and p2b) rise to `clock_high`, an internal rail fed from
-`vdd` through 12 kOhm, and each switch's reset discharges its boost capacitor into a floor of its own, 12 kOhm and 4 pF
+`vdd` through 12 kOhm, and each switch's reset discharges its boost capacitor into a floor of its own, 24 kOhm and 4 pF
 to `vss`. The feedback switch and its dummy sit in an isolated p-well on `body_low`, a little above `vss`, and their
 clock lines p1e and p1eb swing from rail to rail. These rest levels keep a clock edge that couples past a rail within
 the supply of the device it drives. In a hand rerun of the settle bench's deck at tt in fast mode from the CI run of
@@ -58,7 +58,7 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Process | SKY130 tt, ss and ff for every row, with the resistors and capacitors at the matching end, fs at 1.62 V and 85 C with them high, and sf and fs at the crossings |
+| Process | SKY130 tt, ss and ff for every row, with the resistors and capacitors at the matching end, fs at 1.62 V and 85 C with them high, sf and fs at the crossings, and ss at 1.62 V and -40 C with them low |
 | `vin` source | at most 1 kOhm |
 | `vref` | 0.6 V from at most 1 kOhm |
 | `iref` | 10 uA from a source of 20 MOhm or more |
@@ -74,21 +74,21 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 
 The diagram is one fast period at tt, simulated on the whole IP with the extracted core (`signoff sim
 signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision 46fd5d2, drawn by doc/plots/plot_timing.py). p1 and
-p2 rise to `clock_high`, below the level of p1e. The intervals below are from the CI run of
-revision 46fd5d2 over the four locked corners (rows clock_delay to clock_gap_max, settle_fast and settle_slow).
+p2 rise to `clock_high`, below the level of p1e. The intervals below are from the sign-off run of
+revision 15c96af over the four locked corners (rows clock_delay to clock_gap_max, settle_fast and settle_slow).
 
 | Interval | Value |
 |---|---|
 | `clk` rising to p2 rising (the hold starts) | 0.95 to 1.73 ns |
-| p1e falling before p1 falling | 0.35 to 0.73 ns |
+| p1e falling before p1 falling | 0.36 to 0.73 ns |
 | gap between p1 and p2 | 0.43 to 1.16 ns |
 | `clk` rising to `vout` within 0.1 %, fast mode | 32.2 ns at most |
-| `clk` rising to `vout` within 0.1 %, slow mode | 87.9 ns at most |
+| `clk` rising to `vout` within 0.1 %, slow mode | 88.0 ns at most |
 | ADC closes after `clk` rises, opens before `clk` falls | 3 ns, 2 ns |
 
 ![Settle bench at tt in fast mode](plots/settle_tt_fast.png)
 
-The settle bench at tt in fast mode with the extracted core, from the CI run of revision 46fd5d2 (drawn by
+The settle bench at tt in fast mode with the extracted core, from the sign-off run of revision 15c96af (drawn by
 doc/plots/plot_settle.py, which reruns that deck with the waveforms written out). In the sample phase `vout` rests at
 `vref`, and each hold settles to its sample. The two long holds carry the timed steps.
 
@@ -108,49 +108,50 @@ noise, start-up, mode-change, timing, power-up, mode-toggle and pins benches by 
 revision 46fd5d2).
 
 <!-- rows: begin -->
-Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of revision 46fd5d2.
+Typed out by records/datasheet_tables.py from spec/values.csv of the sign-off run of revision 15c96af.
 
 | Configuration | Row | Limit | Mode | Min | Typ (tt) | Max | Worst at | View | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| fujara_hold | settle_fast | at most 40 ns | fast | 23.8 | 25.1 | 32.2 | fs_hot | whole IP, extracted core | met |
-| fujara_hold | settle_slow | at most 160 ns | slow | 71.2 | 72.9 | 87.9 | fs_hot | whole IP, extracted core | met |
-| fujara_hold | pm_hold | at least 60 deg | fast | 70.0 | 72.2 | 75.5 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | settle_fast | at most 40 ns | fast | 23.9 | 25.1 | 32.2 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | settle_slow | at most 160 ns | slow | 71.2 | 72.9 | 88.0 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | pm_hold | at least 60 deg | fast | 70.0 | 72.2 | 75.4 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | pm_hold | at least 60 deg | slow | 66.3 | 68.5 | 70.0 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | gain | at least 66 dB | fast | 68.0 | 78.2 | 79.7 | fs_hot vout=1.3 | fh_core alone, extracted | met |
 | fujara_hold | gain | at least 66 dB | slow | 72.3 | 77.7 | 78.5 | fs_hot vout=1.3 | fh_core alone, extracted | met |
-| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0402 | 0.0663 | 0.205 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0392 | 0.0679 | 0.214 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | sfdr_fast | at least 60 dB |  | 73.3 | 81.3 | 84.5 | fs_hot | whole IP, extracted core | met |
+| fujara_hold | offset_sigma | at most 6 mV | fast | 0.0406 | 0.0661 | 0.204 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | offset_sigma | at most 6 mV | slow | 0.0397 | 0.0680 | 0.213 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | sfdr_fast | at least 60 dB |  | 72.5 | 80.3 | 83.2 | fs_hot | whole IP, extracted core | met |
 | fujara_hold | supply_fast | at most 0.9 mA | fast | 0.535 | 0.535 | 0.535 | tt | whole IP, extracted core | met |
-| fujara_hold | supply_slow | at most 0.15 mA | slow | 0.149 | 0.149 | 0.149 | tt | whole IP, extracted core | met, stretch |
-| fujara_hold | sfdr_typical | at least 66 dB |  | 81.3 | 81.3 | 81.3 | tt | whole IP, extracted core | met, stretch |
-| fujara_hold | model_settle | at most 10 % |  | 3.42 | 8.37 | 18.7 | ff_hot | model against the whole IP, extracted core | missed, pending |
-| fujara_hold | function_typical | at most 8 mV | fast | 0.179 | 0.179 | 0.179 | tt | whole IP, extracted core | met |
+| fujara_hold | supply_slow | at most 0.15 mA | slow | 0.148 | 0.148 | 0.148 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | sfdr_typical | at least 66 dB |  | 80.3 | 80.3 | 80.3 | tt | whole IP, extracted core | met, stretch |
+| fujara_hold | model_settle | at most 10 % |  | 2.88 | 8.51 | 18.8 | ff_hot | model against the whole IP, extracted core | missed, pending |
+| fujara_hold | function_typical | at most 8 mV | fast | 0.182 | 0.182 | 0.182 | tt | whole IP, extracted core | met |
 | fujara_hold | function_typical | at most 8 mV | slow | 0.272 | 0.272 | 0.272 | tt | whole IP, extracted core | met |
-| fujara_hold | function | at most 8 mV | fast | 0.179 | 0.179 | 0.495 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | function | at most 8 mV | slow | 0.272 | 0.272 | 0.442 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | fast | 0.182 | 0.182 | 0.495 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | function | at most 8 mV | slow | 0.272 | 0.272 | 0.446 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | pm_sample | at least 60 deg | fast | 67.2 | 70.4 | 73.1 | ff_hot | whole IP, extracted core | met |
 | fujara_hold | pm_sample | at least 60 deg | slow | 64.6 | 67.4 | 69.2 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | stress | at most 100 % | fast | 98.1 | 98.3 | 99.2 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | model_settle_slow | at most 10 % |  | 7.90 | 18.6 | 18.6 | tt | model against the whole IP, extracted core | missed, pending |
-| fujara_hold | noise | at most 300 uV | fast | 380.4 | 380.4 | 380.4 | tt | whole IP, extracted core | missed, pending |
-| fujara_hold | sampler_stress | at most 100 % | fast | 96.9 | 97.9 | 100.1 | ss_cold | whole IP, extracted core | missed, pending |
-| fujara_hold | sampler_stress | at most 100 % | slow | 99.0 | 100.6 | 101.8 | ss_cold | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.0923 | 0.0923 | 0.447 | ss_cold | whole IP, extracted core | met |
-| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.199 | 0.199 | 0.322 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | overrange_stress | at most 100 % | fast | 102.4 | 102.5 | 105.6 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_stress | at most 100 % | slow | 103.6 | 104.6 | 105.3 | fs_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 110.6 | 117.5 | 120.5 | ff_hot | whole IP, extracted core | missed, pending |
-| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 110.1 | 117.9 | 120.1 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | stress | at most 100 % | fast | 96.2 | 96.4 | 97.7 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | model_settle_slow | at most 10 % |  | 7.95 | 18.6 | 18.6 | tt | model against the whole IP, extracted core | missed, pending |
+| fujara_hold | noise | at most 300 uV | fast | 380.3 | 380.3 | 380.3 | tt | whole IP, extracted core | missed, pending |
+| fujara_hold | stress_slow | at most 100 % | slow | 96.2 | 96.5 | 98.0 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | sampler_stress | at most 100 % | fast | 97.0 | 98.0 | 100.1 | ss_cold | whole IP, extracted core | missed, pending |
+| fujara_hold | sampler_stress | at most 100 % | slow | 99.0 | 100.6 | 101.7 | ss_cold | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_recovery | at most 8 mV | fast | 0.0921 | 0.0921 | 0.449 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | overrange_recovery | at most 8 mV | slow | 0.204 | 0.204 | 0.332 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | overrange_stress | at most 100 % | fast | 101.5 | 102.3 | 102.8 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_stress | at most 100 % | slow | 102.3 | 103.3 | 104.8 | fs_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | fast | 109.4 | 117.6 | 120.5 | ff_hot | whole IP, extracted core | missed, pending |
+| fujara_hold | overrange_sampler_stress | at most 100 % | slow | 110.0 | 117.9 | 120.1 | ff_hot | whole IP, extracted core | missed, pending |
 | fujara_hold | startup_junction | at most 0.4 V | fast | 0.376 | 0.771 | 0.839 | ss_cold ramp=10n | whole IP, extracted core | missed, pending |
 | fujara_hold | startup_junction | at most 0.4 V | slow | 0.376 | 0.771 | 0.839 | ss_cold ramp=10n | whole IP, extracted core | missed, pending |
-| fujara_hold | startup_sampler_stress | at most 100 % | fast | 100.0 | 106.9 | 112.0 | ss_cold ramp=1u | whole IP, extracted core | missed, pending |
-| fujara_hold | startup_sampler_stress | at most 100 % | slow | 101.8 | 114.7 | 118.0 | ff_hot ramp=10n | whole IP, extracted core | missed, pending |
+| fujara_hold | startup_sampler_stress | at most 100 % | fast | 100.0 | 106.9 | 111.8 | ss_cold ramp=1u | whole IP, extracted core | missed, pending |
+| fujara_hold | startup_sampler_stress | at most 100 % | slow | 101.7 | 114.7 | 117.8 | ff_hot ramp=10n | whole IP, extracted core | missed, pending |
 | fujara_hold | clock_delay | at most 2 ns |  | 0.949 | 1.20 | 1.73 | ss_cold | whole IP, extracted core | met |
 | fujara_hold | clock_p1e_lead | at least 0.3 ns |  | 0.355 | 0.472 | 0.727 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.855 | 1.09 | 1.56 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | clock_gap_min | at least 0.3 ns |  | 0.435 | 0.540 | 0.776 | ff_hot | whole IP, extracted core | met |
-| fujara_hold | clock_gap_max | at most 2 ns |  | 0.634 | 0.800 | 1.16 | ss_cold | whole IP, extracted core | met |
+| fujara_hold | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.856 | 1.09 | 1.56 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_gap_min | at least 0.3 ns |  | 0.434 | 0.540 | 0.774 | ff_hot | whole IP, extracted core | met |
+| fujara_hold | clock_gap_max | at most 2 ns |  | 0.633 | 0.798 | 1.16 | ss_cold | whole IP, extracted core | met |
 | fh_core | gain | at least 66 dB | fast | 68.0 | 78.2 | 79.7 | fs_hot vout=1.3 | fh_core alone, extracted | met |
 | fh_core | gain | at least 66 dB | slow | 72.3 | 77.7 | 78.5 | fs_hot vout=1.3 | fh_core alone, extracted | met |
 | crossings | gain | at least 66 dB | fast | 67.9 |  | 77.0 | fs_lowv_hot vout=1.3 | fh_core alone, extracted | met |
@@ -160,12 +161,13 @@ Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of r
 | crossings | pm_hold | at least 60 deg | fast | 72.1 |  | 72.3 | ff_lowv_hot | whole IP, extracted core | met |
 | crossings | pm_hold | at least 60 deg | slow | 68.0 |  | 68.1 | ff_lowv_hot | whole IP, extracted core | met |
 | crossings | clock_p1e_lead | at least 0.3 ns |  | 0.329 |  | 0.329 | ff_highv_cold | whole IP, extracted core | met |
-| crossings | clock_gap_min | at least 0.3 ns |  | 0.367 |  | 0.367 | ff_highv_cold | whole IP, extracted core | met |
+| crossings | clock_gap_min | at least 0.3 ns |  | 0.366 |  | 0.366 | ff_highv_cold | whole IP, extracted core | met |
 | crossings | clock_p1e_overlap | at least 0.1 and at most 2 ns |  | 0.727 |  | 0.727 | ff_highv_cold | whole IP, extracted core | met |
 | crossings | settle_fast | at most 40 ns | fast | 16.7 |  | 32.2 | fs_lowv_hot_passives_high | whole IP, extracted core | met |
-| crossings | settle_fast_mismatch | at most 36 ns | fast | 31.2 |  | 33.1 | fs_lowv_hot_passives_high sample 1 | whole IP, extracted core | met |
-| crossings | stress | at most 100 % | fast | 97.0 |  | 99.6 | ss_lowv_cold | whole IP, extracted core | met |
-| crossings | sampler_stress | at most 100 % | fast | 96.9 |  | 100.4 | sf_lowv_cold | whole IP, extracted core | missed, pending |
+| crossings | settle_fast_mismatch | at most 36 ns | fast | 31.3 |  | 33.2 | fs_lowv_hot_passives_high sample 1 | whole IP, extracted core | met |
+| crossings | stress | at most 100 % | fast | 94.7 |  | 98.8 | ss_lowv_cold_passives_low | whole IP, extracted core | met |
+| crossings | stress | at most 100 % | slow | 94.7 |  | 99.1 | ss_lowv_cold_passives_low | whole IP, extracted core | met |
+| crossings | sampler_stress | at most 100 % | fast | 96.9 |  | 100.3 | sf_lowv_cold | whole IP, extracted core | missed, pending |
 <!-- rows: end -->
 
 ![Hold-phase loop gain at tt in fast mode](plots/loop_hold_tt_fast.png)
@@ -173,26 +175,27 @@ Typed out by records/datasheet_tables.py from spec/values.csv of the CI run of r
 The hold-phase loop gain at tt in fast mode at each output level, from the loop_hold run of the sign-off run named
 above (drawn by doc/plots/plot_loop.py). The dashed line marks the phase of a 60 deg margin.
 
-The bootstrapped switches stay within the supply in normal operation (row stress, 98.1 to 99.2 %). The feedback
-switch's dummy exceeds it by up to 0.10 % at ss_cold in fast mode and 1.8 % in slow mode, and the stress rows with
-inputs at the rails are missed by up to 5.6 % and 20.5 %. These rows stand open with their recorded attempts (see Open
+The bootstrapped switches stay within the supply in normal operation (rows stress and stress_slow, 96.2 to 98.0 % at
+the locked corners and 94.7 to 99.1 % at the crossings). The feedback switch's dummy exceeds it by up to 0.12 % at
+ss_cold in fast mode and 1.7 % in slow mode, and the stress rows with inputs at the rails are missed by up to 4.8 % and
+20.5 %. These rows stand open with their recorded attempts (see Open
 items).
 
 ## Sampled noise
 
 <!-- noise: begin -->
-Typed out by records/datasheet_tables.py from `make noise` at revision 46fd5d2, extracted core.
+Typed out by records/datasheet_tables.py from `make noise` at revision 15c96af, extracted core.
 
 | Corner | Mode | Sample phase | Hold phase | Total | Amplifier, weighted | Other sources |
 |---|---|---|---|---|---|---|
 | tt | fast | 265 | 273 | 380 | 371 | 84 |
 | tt | slow | 260 | 246 | 358 | 350 | 73 |
-| ss_cold | fast | 204 | 198 | 284 | 275 | 71 |
+| ss_cold | fast | 203 | 198 | 284 | 275 | 71 |
 | ss_cold | slow | 197 | 189 | 273 | 266 | 60 |
 | ff_hot | fast | 339 | 334 | 476 | 466 | 98 |
-| ff_hot | slow | 323 | 298 | 439 | 431 | 85 |
+| ff_hot | slow | 323 | 298 | 439 | 431 | 86 |
 | fs_hot | fast | 276 | 281 | 394 | 384 | 87 |
-| fs_hot | slow | 272 | 257 | 374 | 367 | 75 |
+| fs_hot | slow | 272 | 257 | 374 | 367 | 76 |
 <!-- noise: end -->
 
 The figures are uV rms at `vout`, held at 0.9 V, as your ADC samples it. For comparison, kT/C of 1 pF is 64 uV rms.
@@ -217,26 +220,26 @@ budget of 150 to 190 uV is a goal of the design, not a limit of the specificatio
 ## Start-up
 
 <!-- startup: begin -->
-Typed out by records/datasheet_tables.py from `make startup` at revision 46fd5d2, extracted core.
+Typed out by records/datasheet_tables.py from `make startup` at revision 15c96af, extracted core.
 
 | Corner | Mode | Supply ramp | Start-up | Samples | First sample error | `vout` peak before the first hold | Junction bias | Sampler stress |
 |---|---|---|---|---|---|---|---|---|
-| tt | fast | 10 ns | 297.8 ns | 3 | 928.2 mV | 0.80 V | 0.77 V | 106.94 % |
+| tt | fast | 10 ns | 297.8 ns | 3 | 927.1 mV | 0.80 V | 0.77 V | 106.91 % |
 | tt | fast | 1 us | 97.8 ns | 1 | 0.8 mV | 0.90 V | 0.51 V | 107.80 % |
-| tt | slow | 10 ns | 797.8 ns | 2 | 92.7 mV | 0.80 V | 0.77 V | 114.72 % |
-| tt | slow | 1 us | 397.8 ns | 1 | 0.3 mV | 0.83 V | 0.51 V | 110.54 % |
-| ss_cold | fast | 10 ns | 297.8 ns | 3 | 992.1 mV | 0.65 V | 0.84 V | 105.25 % |
-| ss_cold | fast | 1 us | 97.8 ns | 1 | 0.0 mV | 0.91 V | 0.62 V | 112.01 % |
-| ss_cold | slow | 10 ns | 797.8 ns | 2 | 626.3 mV | 0.68 V | 0.84 V | 101.82 % |
-| ss_cold | slow | 1 us | 397.8 ns | 1 | 0.2 mV | 0.92 V | 0.62 V | 113.02 % |
-| ff_hot | fast | 10 ns | 397.8 ns | 4 | 925.4 mV | 0.96 V | 0.67 V | 109.23 % |
-| ff_hot | fast | 1 us | 97.8 ns | 1 | 1.3 mV | 0.81 V | 0.38 V | 104.04 % |
-| ff_hot | slow | 10 ns | 797.8 ns | 2 | 33.3 mV | 0.96 V | 0.67 V | 118.01 % |
-| ff_hot | slow | 1 us | 397.8 ns | 1 | 0.5 mV | 0.80 V | 0.38 V | 106.87 % |
-| fs_hot | fast | 10 ns | 397.8 ns | 4 | 984.2 mV | 0.69 V | 0.68 V | 100.04 % |
+| tt | slow | 10 ns | 797.8 ns | 2 | 92.5 mV | 0.80 V | 0.77 V | 114.66 % |
+| tt | slow | 1 us | 397.8 ns | 1 | 0.3 mV | 0.83 V | 0.51 V | 110.50 % |
+| ss_cold | fast | 10 ns | 297.8 ns | 3 | 991.5 mV | 0.65 V | 0.84 V | 105.05 % |
+| ss_cold | fast | 1 us | 97.8 ns | 1 | 0.0 mV | 0.91 V | 0.62 V | 111.80 % |
+| ss_cold | slow | 10 ns | 797.8 ns | 2 | 626.0 mV | 0.68 V | 0.84 V | 101.73 % |
+| ss_cold | slow | 1 us | 397.8 ns | 1 | 0.2 mV | 0.92 V | 0.62 V | 112.82 % |
+| ff_hot | fast | 10 ns | 397.8 ns | 4 | 917.8 mV | 0.96 V | 0.67 V | 108.62 % |
+| ff_hot | fast | 1 us | 97.8 ns | 1 | 1.3 mV | 0.82 V | 0.38 V | 104.03 % |
+| ff_hot | slow | 10 ns | 797.8 ns | 2 | 30.6 mV | 0.96 V | 0.67 V | 117.84 % |
+| ff_hot | slow | 1 us | 397.8 ns | 1 | 0.5 mV | 0.80 V | 0.38 V | 106.86 % |
+| fs_hot | fast | 10 ns | 397.8 ns | 4 | 983.5 mV | 0.69 V | 0.68 V | 100.00 % |
 | fs_hot | fast | 1 us | 97.8 ns | 1 | 0.8 mV | 0.84 V | 0.42 V | 108.80 % |
-| fs_hot | slow | 10 ns | 797.8 ns | 2 | 111.3 mV | 0.69 V | 0.68 V | 114.59 % |
-| fs_hot | slow | 1 us | 397.8 ns | 1 | 0.1 mV | 0.76 V | 0.42 V | 110.82 % |
+| fs_hot | slow | 10 ns | 797.8 ns | 2 | 111.9 mV | 0.69 V | 0.68 V | 114.49 % |
+| fs_hot | slow | 1 us | 397.8 ns | 1 | 0.1 mV | 0.76 V | 0.42 V | 110.79 % |
 <!-- startup: end -->
 
 Start-up is the time from `vdd` within 1 % of its final level to the ADC opening that ends the first sample held within
@@ -277,14 +280,14 @@ list of open items.
 ## Mode change
 
 <!-- mode: begin -->
-Typed out by records/datasheet_tables.py from `make mode_change` at revision 46fd5d2, extracted core.
+Typed out by records/datasheet_tables.py from `make mode_change` at revision 15c96af, extracted core.
 
 | Corner | Fast to slow | Slow to fast |
 |---|---|---|
 | tt | 1 (first error 0.28 mV) | 1 (first error 0.58 mV) |
 | ss_cold | 1 (first error 0.24 mV) | 1 (first error 0.64 mV) |
-| ff_hot | 1 (first error 0.47 mV) | 1 (first error 0.82 mV) |
-| fs_hot | 1 (first error 0.08 mV) | 1 (first error 0.97 mV) |
+| ff_hot | 1 (first error 0.47 mV) | 1 (first error 0.83 mV) |
+| fs_hot | 1 (first error 0.08 mV) | 1 (first error 0.98 mV) |
 <!-- mode: end -->
 
 Each count is the number of samples from a change of `slow` until every held sample is within 8 mV of its input again,
@@ -295,8 +298,9 @@ so 1 means that the first sample after the change is already there. In the mode-
 
 The input range is 0.5 to 1.3 V. The overrange bench holds `vin` at 0 V for one sample and at `vdd` for one, with 0.9 V
 between them. The first in-range sample after either is within 0.45 mV of its input at every locked corner in both
-modes (row overrange_recovery), and within 0.47 mV at the 24 crossings of the ranges in fast mode (revision 9a69f8d). A sample at the rails does stress the switches beyond the supply, by up to 5.6 % in the
-bootstrapped switches and 20.5 % in the feedback switch's dummy (rows overrange_stress and overrange_sampler_stress,
+modes (row overrange_recovery), and within 0.54 mV at the 25 crossings of the ranges in fast mode (revision 15c96af). A
+sample at the rails does stress the switches beyond the supply, by up to 4.8 % in the bootstrapped switches and 23.2 %
+in the feedback switch's dummy (rows overrange_stress and overrange_sampler_stress,
 both open and out of reach in the present sampling network), so keep `vin` within its range in normal use. A sample at
 `vdd` opens the input switch only through its reset, which at ss_cold and 1.62 V has little margin against the source
 (failure note Switch left on after a sample at vdd).
@@ -354,18 +358,18 @@ quarter of any half period of the clock, after the edges' charging currents have
 such mean flowed out of the IP into `vdd`.
 
 <!-- powerup: begin -->
-Typed out by records/datasheet_tables.py from `make powerup` at revision 46fd5d2, extracted core.
+Typed out by records/datasheet_tables.py from `make powerup` at revision 15c96af, extracted core.
 
 | Corner | Mode | Samples | First error | Stress | Sampler stress | Junction bias | Peak into `vdd` | Settled into `vdd` | Settled into `vin` |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | fast | 4 | 926 mV | 97.47 % | 104.07 % | 0.72 V | 0.14 mA | 0.36 nA | 6.7 uA |
-| tt | slow | 2 | 774 mV | 98.25 % | 100.04 % | 0.76 V | 0.54 mA | none | 0.15 uA |
-| ss_cold | fast | 3 | 991 mV | 98.67 % | 100.34 % | 0.84 V | 0.13 mA | 0.092 nA | 25 uA |
-| ss_cold | slow | 2 | 922 mV | 99.41 % | 104.50 % | 0.84 V | 0.43 mA | none | 5.5 uA |
-| ff_hot | fast | 4 | 914 mV | 97.16 % | 106.31 % | 0.61 V | 0.12 mA | 6 nA | 27 uA |
-| ff_hot | slow | 2 | 816 mV | 98.15 % | 99.30 % | 0.65 V | 0.55 mA | none | 0.037 uA |
-| fs_hot | fast | 4 | 990 mV | 97.29 % | 108.54 % | 0.61 V | 0.16 mA | 2.9 nA | 4.9 uA |
-| fs_hot | slow | 2 | 812 mV | 98.44 % | 100.08 % | 0.66 V | 0.25 mA | none | 0.018 uA |
+| tt | fast | 4 | 926 mV | 95.58 % | 103.92 % | 0.72 V | 0.14 mA | 0.35 nA | 6.7 uA |
+| tt | slow | 2 | 772 mV | 96.28 % | 100.00 % | 0.76 V | 0.55 mA | none | 0.15 uA |
+| ss_cold | fast | 3 | 991 mV | 96.88 % | 100.25 % | 0.84 V | 0.12 mA | 0.091 nA | 25 uA |
+| ss_cold | slow | 2 | 921 mV | 97.98 % | 104.24 % | 0.84 V | 0.42 mA | none | 5.5 uA |
+| ff_hot | fast | 4 | 906 mV | 95.23 % | 105.96 % | 0.61 V | 0.12 mA | 6 nA | 42 uA |
+| ff_hot | slow | 2 | 815 mV | 96.04 % | 99.27 % | 0.65 V | 0.55 mA | none | 0.033 uA |
+| fs_hot | fast | 4 | 989 mV | 95.55 % | 108.41 % | 0.61 V | 0.16 mA | 2.9 nA | 4.9 uA |
+| fs_hot | slow | 2 | 812 mV | 96.65 % | 100.04 % | 0.66 V | 0.25 mA | none | 0.017 uA |
 <!-- powerup: end -->
 
 The settled current into `clk` is below 1 nA at every corner. The largest settled current into `vin` flows once, late in
@@ -382,19 +386,19 @@ forward bias (failure note "Power-up stop on the p-well diode"). This is a tool 
 ### Reference current
 
 The settle bench in fast mode (`signoff sim signoff/fujara_hold.toml settle --corner CORNER --at slow=0 --at
-iref_level=LEVEL`) meets settle_fast, function, supply_fast, stress and sampler_stress at both corners from 7 to
-14 uA.
+iref_level=LEVEL`, revision 15c96af) meets settle_fast, function, supply_fast, stress and sampler_stress at both
+corners from 7 to 14 uA.
 
 | `iref` | Settling, tt | Settling, fs_hot | Held error, tt | Held error, fs_hot | Supply current, tt | Supply current, fs_hot |
 |---|---|---|---|---|---|---|
-| 7 uA | 32.5 ns | 36.0 ns | 0.15 mV | 0.50 mV | 0.383 mA | 0.384 mA |
-| 8 uA | 29.5 ns | 34.5 ns | 0.18 mV | 0.44 mV | 0.434 mA | 0.435 mA |
+| 7 uA | 32.6 ns | 36.0 ns | 0.15 mV | 0.51 mV | 0.383 mA | 0.383 mA |
+| 8 uA | 29.6 ns | 34.5 ns | 0.18 mV | 0.44 mV | 0.434 mA | 0.435 mA |
 | 10 uA | 25.1 ns | 32.2 ns | 0.18 mV | 0.42 mV | 0.535 mA | 0.536 mA |
-| 12 uA | 17.0 ns | 30.4 ns | 0.18 mV | 0.43 mV | 0.636 mA | 0.638 mA |
-| 14 uA | 15.9 ns | 29.0 ns | 0.17 mV | 0.43 mV | 0.737 mA | 0.738 mA |
+| 12 uA | 17.1 ns | 30.4 ns | 0.18 mV | 0.43 mV | 0.636 mA | 0.637 mA |
+| 14 uA | 16.0 ns | 29.0 ns | 0.17 mV | 0.43 mV | 0.737 mA | 0.738 mA |
 
-The settling time at tt drops from 25.1 to 17.0 ns between 10 and 12 uA, and why it drops in one step was not
-traced. The stress rows read 98.3 to 98.5 % and the sampler stress 97.7 to 99.0 %. Slow mode, the
+The settling time at tt drops from 25.1 to 17.1 ns between 10 and 12 uA, and why it drops in one step was not
+traced. The stress rows read 96.4 to 96.8 % and the sampler stress 97.7 to 99.1 %. Slow mode, the
 other corners and levels outside 7 to 14 uA were not run.
 
 ### A change of slow without the clock
@@ -406,25 +410,25 @@ CORNER`.
 
 | Sample | 3 | 4 (`slow` rises) | 5 | 6 | 7 | 8 (`slow` falls) | 9 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.16 mV | 23.9 mV | 7.74 mV | 6.34 mV | 7.08 mV | 45.7 mV | 0.18 mV |
-| ss_cold | 0.32 mV | 13.2 mV | 31.7 mV | 20.5 mV | 31.0 mV | 50.9 mV | 0.45 mV |
+| tt | 0.16 mV | 23.9 mV | 7.88 mV | 6.35 mV | 7.22 mV | 45.7 mV | 0.18 mV |
+| ss_cold | 0.32 mV | 13.2 mV | 32.8 mV | 20.3 mV | 32.1 mV | 50.8 mV | 0.45 mV |
 
 A change in the middle of a hold spoils that hold at both corners, and the fast clock in slow mode spoils every hold at
-ss_cold and comes within 1 mV of the 8 mV band at tt. The first sample after `slow` falls is within 0.5 mV. Change
+ss_cold and comes within 0.2 mV of the 8 mV band at tt. The first sample after `slow` falls is within 0.5 mV. Change
 `slow` only together with the clock rate, at a falling `clk` edge, as the mode-change bench does.
 
 ## Supply current
 
 | Corner | Fast mode | Slow mode |
 |---|---|---|
-| tt | 0.535 mA | 0.149 mA |
+| tt | 0.535 mA | 0.148 mA |
 | ss_cold | 0.506 mA | 0.141 mA |
 | ff_hot | 0.553 mA | 0.156 mA |
 | fs_hot | 0.536 mA | 0.146 mA |
 
 The current is the mean of `vdd` and `iref` over two periods, from the settle bench with the extracted core (rows
-supply_fast and supply_slow at tt; the other corners are read from the settle runs' logs of the CI run of revision
-46fd5d2). The slow mode's stretch row of 0.15 mA holds at tt, and ff_hot draws 0.156 mA.
+supply_fast and supply_slow at tt; the other corners are read from the settle runs' logs of the sign-off run of
+revision 15c96af). The slow mode's stretch row of 0.15 mA holds at tt, and ff_hot draws 0.156 mA.
 
 ## Area
 
@@ -462,7 +466,7 @@ ff_hot and in slow mode, because each output step leaves a 3 mV overshoot and a 
 one-pole hold cannot show (rows model_settle and model_settle_slow, open, doc/attempts/model_settle.rst).
 
 <!-- model: begin -->
-Typed out by records/datasheet_tables.py from the model bench's logs of the CI run of revision 46fd5d2.
+Typed out by records/datasheet_tables.py from the model bench's logs of the sign-off run of revision 15c96af.
 
 | Parameter | tt fast | ss_cold fast | ff_hot fast | fs_hot fast | tt slow | ss_cold slow | ff_hot slow | fs_hot slow |
 |---|---|---|---|---|---|---|---|---|
@@ -473,10 +477,10 @@ Typed out by records/datasheet_tables.py from the model bench's logs of the CI r
 | A0 (dB) | 78.2 | 79.7 | 75.3 | 71.6 | 77.7 | 78.5 | 76.0 | 74.0 |
 | Offset (mV) | -0.602 | -0.409 | -0.774 | -1.58 | -0.125 | -0.108 | -0.135 | -0.235 |
 | beta | 0.803 | 0.804 | 0.786 | 0.812 | 0.833 | 0.857 | 0.814 | 0.840 |
-| Settling, transistors (ns) | 25.1 | 23.8 | 28.2 | 32.2 | 72.9 | 72.8 | 71.2 | 87.9 |
+| Settling, transistors (ns) | 25.1 | 23.9 | 28.2 | 32.2 | 72.9 | 72.9 | 71.2 | 88.0 |
 | Settling, model (ns) | 23.0 | 24.6 | 22.9 | 33.7 | 59.3 | 60.0 | 58.9 | 81.0 |
 | Hold delay (ns) | 1.20 | 1.73 | 0.949 | 1.50 | 1.20 | 1.73 | 0.949 | 1.50 |
-| Settling error, model against transistors (%) | 8.37 | 3.42 | 18.7 | 4.65 | 18.6 | 17.6 | 17.3 | 7.90 |
+| Settling error, model against transistors (%) | 8.51 | 2.88 | 18.8 | 4.56 | 18.6 | 17.8 | 17.3 | 7.95 |
 <!-- model: end -->
 
 The model takes beta from the fast mode's divider in both modes, because its capacitances are one set. In slow mode
@@ -485,7 +489,7 @@ the input pair's capacitance is lower and the transistors' beta is 0.03 to 0.05 
 ## Records by the model
 
 <!-- records: begin -->
-Typed out by records/datasheet_tables.py from `make model-records` at revision 46fd5d2, with the parameters of the CI run of revision 46fd5d2.
+Typed out by records/datasheet_tables.py from `make model-records` at revision 15c96af, with the parameters of the sign-off run of revision 15c96af.
 
 | Corner | SFDR, 4096 samples | Mode | Offset | Gain error | Deviation from a line | Largest held error |
 |---|---|---|---|---|---|---|
@@ -527,19 +531,19 @@ function_typical).
 
 ## Open items
 
-The items below stand in signoff/pending with their reasons and recorded attempts. The figures are from the CI run of
-revision 46fd5d2 with the extracted core, over the four locked corners and, for the crossings' rows, the 24 crossings.
+The items below stand in signoff/pending with their reasons and recorded attempts. The figures are from the sign-off run
+of revision 15c96af with the extracted core, over the four locked corners and, for the crossings' rows, the 25 crossings.
 No release can be cut while they are open, except a row that three recorded attempts show out of reach.
 
 | Item | Figure | Record |
 |---|---|---|
-| sampler_stress | up to 100.10 % in fast mode and 101.8 % in slow mode in the feedback switch's dummy (up to 100.36 % at the crossings) | attempts on the sampler_stress row |
-| overrange_stress, overrange_sampler_stress | up to 105.6 % and 120.5 % with inputs at the rails, out of reach in the present sampling network after seven attempts | attempts on the overrange stress rows |
+| sampler_stress | up to 100.12 % in fast mode and 101.7 % in slow mode in the feedback switch's dummy (up to 100.30 % at the crossings) | attempts on the sampler_stress row |
+| overrange_stress, overrange_sampler_stress | up to 104.8 % and 120.5 % with inputs at the rails, out of reach in the present sampling network after seven attempts | attempts on the overrange stress rows |
 | startup_junction | 0.67 to 0.84 V of junction forward bias after a 10 ns supply ramp and 0.38 to 0.62 V after 1 us, against the project's 0.4 V | attempts on the startup_junction row |
-| startup_sampler_stress | up to 118.0 % in the feedback switch's dummy on the first holds after power-up | failure note First hold after a fast supply ramp |
+| startup_sampler_stress | up to 117.8 % in the feedback switch's dummy on the first holds after power-up | failure note First hold after a fast supply ramp |
 | gain_headroom (crossings) | 67.9 dB at fs, 1.62 V, 85 C with `vout` at 1.3 V, against the 72 dB budget | attempts on the gain at fs and 85 C |
-| noise (the design's target) | 380.4 uV rms at tt in fast mode, against 300 uV | attempts on the sampled noise |
-| model_settle, model_settle_slow | the model up to 18.7 % from the transistors in fast mode and 18.6 % in slow mode, against 10 % | attempts on the model's settling against the transistors |
+| noise (the design's target) | 380.3 uV rms at tt in fast mode, against 300 uV | attempts on the sampled noise |
+| model_settle, model_settle_slow | the model up to 18.8 % from the transistors in fast mode and 18.6 % in slow mode, against 10 % | attempts on the model's settling against the transistors |
 | bootstrap_power_up | up to 0.77 V of junction forward bias during the supply ramp in the settle bench | signoff/pending |
 | mim_plate_coupling (a tool item) | Magic counts 36.9 fF of Cc's plates twice; without it the sample loop keeps 62.7 deg at tt, 1.8 V, 85 C with the passives low, against the design's 63 deg | doc/layout.rst |
 | powerup_slow_ramp (a tool item) | a 1 us supply ramp with `vin` present stops in ngspice 45 at ss_cold and ff_hot | failure note Power-up stop on the p-well diode |
