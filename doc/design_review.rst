@@ -180,7 +180,7 @@ that covers each finding.
        second dip that the order cannot cure: when p2 flips the bottom plate onto ``vout``, still at ``vref``, the
        floating top plate falls to -67 mV at tt and the dummy reads 103 to 106 %. With ``vref`` at 0.6 V (see R7)
        it read 101.6 to 101.7 %. The feedback switch and its dummy now sit in a p-well on ``body_low`` above
-       ``vss``, and the row reads 96.94 to 100.10 % in fast mode and 99.0 to 101.8 % in slow mode (CI run of revision 46fd5d2),
+       ``vss``, and the row reads 96.95 to 100.12 % in fast mode and 99.0 to 101.7 % in slow mode (sign-off run of revision 15c96af),
        missed at ss_cold and, in slow mode, at tt, where the top plate still dips below ``vss`` after the flip. Six attempts are recorded, and the row stands in signoff/pending (attempts on
        the sampler_stress row, section Attempts 5 and 6, and the p-well on body_low).
      - settle bench (row sampler_stress), overrange bench (row overrange_sampler_stress)

@@ -34,8 +34,8 @@ a clean clone (`signoff run` of each configuration, its spec/values.csv), in whi
 simulates Magic's extraction of the drawn `fh_core` (capacitance only, parallel fingers merged) with the schematics of
 the other blocks. The schematic figures are from `make schematic` at revision 06d592d, with `fh_core` as its schematic,
 before the switches, the clock generator and the sampler were reworked, and were not run again since. Every bench runs
-at reltol 1e-4, and a run ten times tighter at tt moved no figure by more than 0.57 % of its limit, nor a figure of the
-datasheet's own benches by more than 0.11 % (doc/tolerance.rst, `make tolerance` at revision 46fd5d2). The worst figure
+at reltol 1e-4, and a run ten times tighter at tt moved no figure by more than 0.47 % of its limit, nor a figure of the
+datasheet's own benches by more than 0.07 % (doc/tolerance.rst, `make tolerance` at revision 15c96af). The worst figure
 is over the four locked corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C) and fs_hot
 (fs, 1.62 V, 85 C, passives high), and both modes where the row has them.
 

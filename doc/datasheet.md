@@ -34,9 +34,9 @@ The clock lines of the two bootstrapped switches (p1, p1b, p2 and p2b) rise to `
 `vdd` through 12 kOhm, and each switch's reset discharges its boost capacitor into a floor of its own, 24 kOhm and 4 pF
 to `vss`. The feedback switch and its dummy sit in an isolated p-well on `body_low`, a little above `vss`, and their
 clock lines p1e and p1eb swing from rail to rail. These rest levels keep a clock edge that couples past a rail within
-the supply of the device it drives. In a hand rerun of the settle bench's deck at tt in fast mode from the CI run of
-revision 46fd5d2 (extracted core) `clock_high` averages 115 mV below `vdd` and dips to 206 mV below it at the edges,
-each floor averages 55 mV and peaks at 0.10 V at its reset, and `body_low` averages 77 mV.
+the supply of the device it drives. In a hand rerun of the settle bench's deck at tt in fast mode from the sign-off
+run of revision 15c96af (extracted core) `clock_high` averages 119 mV below `vdd` and dips to 201 mV below it at the
+edges, each floor averages about 100 mV and peaks at 0.15 V at its reset, and `body_low` averages 76 mV.
 
 ## Pins
 
@@ -103,9 +103,9 @@ extraction of the drawn `fh_core` (capacitance only) and the schematics of the o
 SystemVerilog model with those transistors. Where a row gives both modes, each has its own line. The configuration
 fujara_hold holds the specification's rows and the project's own, fh_core the drawn core's own sign-off, and crossings
 the rows kept from the crossings of the ranges. Every bench runs at
-reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.57 % of its limit, nor a figure of the
-noise, start-up, mode-change, timing, power-up, mode-toggle and pins benches by more than 0.11 % (doc/tolerance.rst,
-revision 46fd5d2).
+reltol 1e-4, and a run ten times tighter at tt moves no figure by more than 0.47 % of its limit, nor a figure of the
+noise, start-up, mode-change, timing, power-up, mode-toggle and pins benches by more than 0.07 % (doc/tolerance.rst,
+revision 15c96af).
 
 <!-- rows: begin -->
 Typed out by records/datasheet_tables.py from spec/values.csv of the sign-off run of revision 15c96af.
@@ -314,11 +314,11 @@ In the sample phase that p-well follows `vin`, so a `vin` above `vdd` forward-bi
 
 The ratings below come from the runs in this section, and each note gives what the run found at the rating's edge.
 They are not the oxide limits of the 1.8 V devices, which you must also respect. The figures are from runs at revision
-46fd5d2 with the extracted core.
+15c96af with the extracted core, except the supply ramps between 10 ns and 1 us, which ran at revision 46fd5d2.
 
 | Parameter | Rating | Note |
 |---|---|---|
-| `vin` below `vss`, `vdd` on | at least -0.3 V | 0.12 uA out of the pin at -0.3 V at tt and 1.45 uA at ff_hot |
+| `vin` below `vss`, `vdd` on | at least -0.3 V | 0.32 uA out of the pin at -0.3 V at tt and 3.05 uA at ff_hot |
 | `vin` above `vdd`, `vdd` on | at most `vdd` + 0.4 V | set by the input switch's p-well diode, below 1 uA up to 0.46 V of forward bias at 85 C |
 | `clk`, `slow`, `vref` beyond the rails, `vdd` on | up to 0.8 V beyond either rail | gates only, no junction current |
 | `vin` and `clk` before `vdd` | allowed, through 1 kOhm and 100 Ohm | at most 6 nA of settled current into `vdd`, and the first samples after power-up are wrong |
@@ -335,7 +335,7 @@ straight from its source. The currents below are into the pin, in uA, from `sign
 
 | Pin | tt -0.7 V | tt -0.5 V | tt -0.3 V | tt +0.7 V | ff_hot -0.7 V | ff_hot -0.5 V | ff_hot -0.3 V | ff_hot +0.7 V |
 |---|---|---|---|---|---|---|---|---|
-| `vin` | -255.9 | -25.8 | -0.124 | 0.000005 | -242.8 | -54.8 | -1.45 | 0.00013 |
+| `vin` | -232.6 | -42.7 | -0.316 | 0.0000042 | -214.2 | -62.3 | -3.05 | 0.00023 |
 | `clk` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `slow` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | `vref` | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -372,12 +372,14 @@ Typed out by records/datasheet_tables.py from `make powerup` at revision 15c96af
 | fs_hot | slow | 2 | 812 mV | 96.65 % | 100.04 % | 0.66 V | 0.25 mA | none | 0.017 uA |
 <!-- powerup: end -->
 
-The settled current into `clk` is below 1 nA at every corner. The largest settled current into `vin` flows once, late in
-a sample phase within the first 250 ns after `vdd` is on, while the first samples are still wrong. In a hand rerun of
-the ss_cold run in fast mode that printed each half period's mean, it is 24.6 uA in that one window and at most 30 nA
-from the sixth half period after `vdd` is on. What it charges was not traced. The junction bias is no higher than after
-the 10 ns ramp of the start-up bench at any corner, and the sampler stress is below that bench's except at ss_cold in
-slow mode (104.5 against 101.8 %). The stress of the bootstrapped switches is 97.2 to 99.4 %.
+The settled current into `clk` is below 1 nA at every corner. The largest settled current into `vin` flows once, early
+in the first samples after `vdd` is on, while those samples are still wrong. In the ff_hot run in fast mode (`signoff
+sim signoff/fujara_hold.toml powerup --corner ff_hot --at slow=0` at revision 15c96af, each half period's mean from its
+log) it is 42.1 uA in the half period that ends 38 ns after `vdd` is on, at most 2 uA in the next four and at most
+16 nA from 275 ns after `vdd` is on. What it charges was not traced. The junction bias is no higher than after the 10 ns ramp of the start-up
+bench at any corner, and the sampler stress is below that bench's except at ss_cold in slow mode (104.2 against
+101.7 %) and at fs_hot in fast mode (108.4 against 100.0 %). The stress of the bootstrapped switches is 95.2 to
+98.0 %.
 
 The bench ramps in 10 ns because a slower ramp with `vin` present cannot be simulated at ss_cold and ff_hot in ngspice
 45. On a 1 us ramp the p-well follows `vin` above `vdd` and its diode's sidewall charge steps at 0.22 to 0.33 V of
