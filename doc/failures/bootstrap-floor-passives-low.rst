@@ -32,7 +32,9 @@ floor resistor 24 kOhm (L = 26 um), adopted           98.80
 
 The devices that set the lag move the figure by 0.2 to 0.4 % each. The narrower XMlift cuts the lag from 59 to 44 mV
 and still reads 100.02 %, while the 24 kOhm floor gives 1.6 % with the lag unchanged (62 mV). In slow mode the adopted
-floor reads 99.09 % at this corner, and 99.17 % at a ten times tighter reltol.
+floor reads 99.09 % at this corner, and 99.17 % at a ten times tighter reltol. Over the same ten mismatch samples it
+reads 98.76 to 99.29 % in fast mode and 98.97 to 99.57 % in slow mode (signoff sim of the settle bench on the
+crossings' configuration, revision 15c96af).
 
 The higher floor takes about 50 mV from the boost at tt. In the sign-off run of revision 15c96af the SFDR falls by about
 1 dB, to 80.3 dB at tt and 72.5 dB at fs_hot, while settling, the held error and the turn-off after a sample at
