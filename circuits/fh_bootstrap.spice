@@ -22,7 +22,7 @@ XMreset bot onb floor vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.1
 XMcharge top gate vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ top back at vdd within 5 ns
 * Rest bot on a floor of its own a little above vss
 * Each switch resets into its own floor, whose capacitor holds a reset's bump near 50 mV. The floor is what keeps
-* XMboost and XMcharge inside the supply at turn-on, when XMlift lifts bot ahead of the gate by up to 60 mV and top
+* XMboost and XMcharge inside the supply at turn-on, when XMlift lifts bot ahead of the gate by about 60 mV and top
 * to gate is the boost charge plus that lag.
 XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=26 $ about 24 kOhm, a floor of 50 to 110 mV with the bleed and the resets, lowest at ss and cold with the passives low
 XMbleed clock_high clock_high floor vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 3 uA, the floor with the clock stopped and the load that sets clock_high
