@@ -36,11 +36,10 @@ floor reads 99.09 % at this corner, and 99.17 % at a ten times tighter reltol. O
 reads 98.76 to 99.29 % in fast mode and 98.97 to 99.57 % in slow mode (signoff sim of the settle bench on the
 crossings' configuration, revision 15c96af).
 
-The higher floor takes about 50 mV from the boost at tt. In the sign-off run of revision 15c96af the SFDR falls by about
-1 dB, to 80.3 dB at tt and 72.5 dB at fs_hot, while settling, the held error and the turn-off after a sample at
+The higher floor takes about 50 mV from the boost charge at tt. In the sign-off run of revision 15c96af the SFDR falls
+by about 1 dB, to 80.3 dB at tt and 72.5 dB at fs_hot, while settling, the held error and the turn-off after a sample at
 ``vdd`` do not move. The recovery after that sample is at most 0.45 mV at the locked corners and 0.54 mV at the 25
-crossings in fast mode, highest at the new one. The stress row reads 96.2
-to 98.0 % at the locked corners and 94.7 to 99.1 % at the 25 crossings, in both modes. Of the open rows, sampler_stress
-moves from 100.10 to 100.12 % at ss_cold in fast mode (100.089 to 100.111 % at reltol 1e-5) and from 101.82 to 101.73 %
-in slow mode, overrange_stress falls by 0.3 to 2.8 %, overrange_sampler_stress rises by at most 0.16 %, and the
-start-up rows do not rise.
+crossings in fast mode, highest at the new one. The stress row reads 96.2 to 98.0 % at the locked corners and 94.7 to
+99.1 % at the 25 crossings, in both modes. Of the open rows, sampler_stress moves from 100.10 to 100.12 % at ss_cold in
+fast mode (100.089 to 100.111 % at reltol 1e-5) and from 101.82 to 101.73 % in slow mode, overrange_stress falls by 0.3
+to 2.8 %, overrange_sampler_stress rises by at most 0.16 %, and the start-up rows do not rise.

@@ -65,7 +65,7 @@ the extracted couplings costs the settling at tt was not run apart. The 20.6 fF 
 since a tail through `vbp` is also what the model misses there, but that was not tested. The supply current at the other
 corners is 0.506 to 0.553 mA in fast mode and 0.141 to 0.156 mA in slow mode (the settle runs' logs). The SFDR fell by about 3
 dB at tt and fs_hot with the rework of the switches and by about 1 dB more with the 24 kOhm floors, which take about 50 mV
-from the boost at tt, and is 12.5 dB above its row. What moved it in the rework was not run apart.
+from the boost charge at tt, and is 12.5 dB above its row. What moved it in the rework was not run apart.
 
 The amplifier was resized for settling at the slow, hot, low-supply end, where the first drawn core took 43.8 ns at
 fs_hot on its extraction: the tail (XM5) at 80 uA in eight 10/1 units, the bias diode XMP0 at twice its first current,
@@ -176,18 +176,19 @@ with about 140 uA in the tail, which the slow mode's 0.15 mA cannot carry.
 ### Crossings
 
 `make crossings` runs the gain, loop, clock, settle (both modes) and SFDR benches outside CI at the 25 crossings of the
-ranges: each process corner at each supply end and temperature end, tt with the passives at each end, ss and fs at
-1.62 V and 85 C with the passives high, and ss at 1.62 V and -40 C with the passives low. Before the resize the worst fast settling was 43.8 ns at fs, 1.62 V, 85 C with
-the passives high (`make crossings` at revision 6fef370). After it, at revision c59e183 (doc/crossings.rst), every
-crossing settles within 31.9 ns in fast mode and 88.7 ns in slow mode, the loop margins are at least 65.7 deg in the
-hold and 63.9 deg in the sample phase, the gain is at least 67.9 dB and the SFDR at least 76.8 dB. Every crossing where
-a row failed, in the first circuit or since, is a row of signoff/crossings.toml, which CI runs whole. The figures below
-are from the sign-off run of revision 15c96af, with the extracted core. doc/crossings.rst predates the 25th crossing.
+ranges: each process corner at each supply end and temperature end, tt with the passives at each end, ss and fs at 1.62
+V and 85 C with the passives high, and ss at 1.62 V and -40 C with the passives low. Before the resize the worst fast
+settling was 43.8 ns at fs, 1.62 V, 85 C with the passives high (`make crossings` at revision 6fef370). After it, at
+revision c59e183 (doc/crossings.rst), every crossing settles within 31.9 ns in fast mode and 88.7 ns in slow mode, the
+loop margins are at least 65.7 deg in the hold and 63.9 deg in the sample phase, the gain is at least 67.9 dB and the
+SFDR at least 76.8 dB. Every crossing where a row failed, in the first circuit or since, is a row of
+signoff/crossings.toml, which CI runs whole. The figures below are from the sign-off run of revision 15c96af, with the
+extracted core. doc/crossings.rst predates the 25th crossing.
 
 | Row | Limit | Where | Worst | Status |
 |---|---|---|---|---|
 | settle_fast | at most 40 ns | all 25 crossings | 32.2 (fs, 1.62 V, 85 C, passives high) | met |
-| settle_fast_mismatch: ten fixed-seed mismatch samples | at most 40 ns | fs, 1.62 V, 85 C, passives high | 31.2 to 33.1 | met |
+| settle_fast_mismatch: ten fixed-seed mismatch samples | at most 36 ns | fs, 1.62 V, 85 C, passives high | 31.3 to 33.2 | met |
 | gain: output 0.5 to 1.3 V | at least 66 dB | ss, ff, fs at 1.62 V, 85 C | 67.9 (fs, fast, 1.3 V) | met |
 | gain_headroom: output at 1.3 V | at least 72 dB | ss, ff, fs at 1.62 V, 85 C, and ss, fs with the passives high | 67.9 (fs), 68.0 (fs, passives high), 71.2 (ff), fast mode | missed at ff and fs, pending |
 | pm_hold | at least 60 deg | ff, fs at 1.62 V, 85 C | 68.0 (ff, slow) | met |
