@@ -24,7 +24,7 @@ XMcharge top gate vdd well sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.
 * Each switch resets into its own floor, whose capacitor holds a reset's bump near 50 mV. The floor is what keeps
 * XMboost and XMcharge inside the supply at turn-on, when XMlift lifts bot ahead of the gate by about 60 mV and top
 * to gate is the boost charge plus that lag.
-XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=26 $ about 24 kOhm, a floor of 50 to 110 mV with the bleed and the resets, lowest at ss and cold with the passives low
+XRfloor floor vss vss sky130_fd_pr__res_high_po W=0.35 L=26 $ about 24 kOhm, a floor averaging 50 to 110 mV with the bleed and the resets and up to 0.16 V just after a reset, lowest at ss and cold with the passives low
 XMbleed clock_high clock_high floor vss sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 3 uA, the floor with the clock stopped and the load that sets clock_high
 XCfloor floor vss sky130_fd_pr__cap_mim_m3_1 W=44.5 L=44.5 $ 4 pF to vss, not vdd, so that a supply ramp does not lift the floor; 2 pF lets a reset against an input at vdd lift it and the switch stays on at ss_cold
 XCboost top bot sky130_fd_pr__cap_mim_m3_1 W=10.5 L=10.5 $ boost ratio 0.82 to 0.87

@@ -274,7 +274,7 @@ that covers each finding.
        ss_cold when the ADC switch closed onto its empty capacitor.
      - high
      - The start-up bench prints the sampler's stress from the first hold on, held to 100 % by the project's own row
-       startup_sampler_stress. With the p-well on ``body_low`` it reads 100.04 to 118.0 %, and stands in signoff/pending,
+       startup_sampler_stress. With the p-well on ``body_low`` it reads 99.996 to 117.8 %, and stands in signoff/pending,
        because the first holds after the ramp come before the amplifier regulates (failure note First hold after a
        fast supply ramp).
      - start-up bench (row startup_sampler_stress)

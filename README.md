@@ -79,7 +79,7 @@ pair's XM2 sits at the second stage's gate-source voltage and its source at `vre
 voltage, so at fs and 85 C, where those thresholds move apart, XM2 needed the higher level for the gain row. The tail
 source pays for it at ss_cold, where an operating point of the extracted core in the gain bench's deck gives it 0.123 V
 against 0.138 V of saturation voltage, so it carries 67 uA of the 78 uA that its diode sets. Every locked row at ss_cold
-is met, and of the project's own rows sampler_stress is missed there by 0.10 % in fast mode. The feedback switch is 24 um wide, for 140 Ohm at ss_cold with both ends at 0.6 V
+is met, and of the project's own rows sampler_stress is missed there by 0.12 % in fast mode. The feedback switch is 24 um wide, for 140 Ohm at ss_cold with both ends at 0.6 V
 (doc/attempts/gain_headroom.rst).
 
 The stress row is met in both modes. The clock lines of the bootstrapped switches rise to `clock_high`, 12 kOhm below
@@ -90,7 +90,7 @@ switch and its dummy sit in a p-well on `body_low`, about 77 mV above `vss`. Six
 on the stress row, and the failure notes Clock rail steps on the top plate, Switch left on after a sample at vdd and
 Input switch above the supply with the passives low give the designs that failed on the way.
 
-The model row is missed at ff_hot in fast mode (18.7 %; 8.37 % at tt) and at every corner but fs_hot in slow mode (row
+The model row is missed at ff_hot in fast mode (18.8 %; 8.51 % at tt) and at every corner but fs_hot in slow mode (row
 model_settle_slow below): the model settles early there because it is one pole with a slew limit, and each output step
 of the transistors leaves a 3 mV overshoot and a slow tail through `vbp` (doc/failures/model-one-pole-bias-tail.rst).
 Two attempts are recorded in doc/attempts/model_settle.rst.
@@ -127,10 +127,10 @@ Verilator.
 
 | Corner | Closed-loop bandwidth fast / slow | SR up fast / slow | Transistors fast / slow | Model fast / slow | Error fast / slow |
 |---|---|---|---|---|---|
-| tt | 55.9 / 24.1 MHz | 83.6 / 23.3 V/us | 25.1 / 72.9 ns | 23.0 / 59.3 ns | 8.37 / 18.6 % |
-| ss_cold | 52.3 / 25.4 MHz | 83.4 / 21.7 V/us | 23.8 / 72.8 ns | 24.6 / 60.0 ns | 3.42 / 17.7 % |
-| ff_hot | 56.1 / 24.4 MHz | 80.0 / 23.1 V/us | 28.2 / 71.2 ns | 22.9 / 58.9 ns | 18.7 / 17.3 % |
-| fs_hot | 38.2 / 18.1 MHz | 55.0 / 16.4 V/us | 32.2 / 87.9 ns | 33.7 / 81.0 ns | 4.65 / 7.90 %
+| tt | 55.9 / 24.1 MHz | 83.6 / 23.3 V/us | 25.1 / 72.9 ns | 23.0 / 59.3 ns | 8.51 / 18.6 % |
+| ss_cold | 52.3 / 25.4 MHz | 83.4 / 21.7 V/us | 23.9 / 72.9 ns | 24.6 / 60.0 ns | 2.88 / 17.8 % |
+| ff_hot | 56.1 / 24.4 MHz | 80.0 / 23.1 V/us | 28.2 / 71.2 ns | 22.9 / 58.9 ns | 18.8 / 17.3 % |
+| fs_hot | 38.2 / 18.1 MHz | 55.0 / 16.4 V/us | 32.2 / 88.0 ns | 33.7 / 81.0 ns | 4.56 / 7.95 %
 
 The bandwidth falls by 2.1 to 2.3 with a quarter of the bias and the slew rate by 3.3 to 3.9, so the slow mode has
 parameters of its own. The datasheet gives every parameter, the sampled noise, start-up and mode change, and the model's
@@ -145,19 +145,19 @@ core.
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|
 | clock_delay: `clk` rising to p2 rising | at most 2 ns | 1.20 | 1.73 | 0.95 | 1.50 | met |
-| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.47 | 0.73 | 0.35 | 0.58 | met |
+| clock_p1e_lead: p1e falls before p1 | at least 0.3 ns | 0.47 | 0.73 | 0.36 | 0.58 | met |
 | clock_p1e_overlap: p1e rises before p2 falls | 0.1 to 2 ns | 1.09 | 1.56 | 0.86 | 1.39 | met |
-| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.54 | 0.78 | 0.43 | 0.68 | met |
-| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.80 | 1.16 | 0.63 | 1.01 | met |
-| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 97.95 | 100.10 | 96.94 | 98.37 | missed at ss_cold, pending |
-| sampler_stress: feedback switch and dummy, slow mode | at most 100 % | 100.6 | 101.8 | 99.0 | 99.8 | missed at tt and ss_cold, pending |
-| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 0.20 | 0.45 | 0.32 | 0.39 | met |
-| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 104.6 | 103.6 | 105.6 | 105.3 | missed, out of reach after seven attempts, pending |
-| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 117.9 | 112.0 | 120.5 | 111.5 | missed, out of reach after seven attempts, pending |
+| clock_gap_min: shortest gap between p1 and p2 | at least 0.3 ns | 0.54 | 0.77 | 0.43 | 0.68 | met |
+| clock_gap_max: longest gap between p1 and p2 | at most 2 ns | 0.80 | 1.16 | 0.63 | 1.00 | met |
+| sampler_stress: feedback switch and dummy, fast mode | at most 100 % | 97.96 | 100.12 | 96.95 | 98.45 | missed at ss_cold, pending |
+| sampler_stress: feedback switch and dummy, slow mode | at most 100 % | 100.6 | 101.7 | 99.0 | 99.7 | missed at tt and ss_cold, pending |
+| overrange_recovery: first sample after `vss` or `vdd` in, worse mode | at most 8 mV | 0.20 | 0.45 | 0.33 | 0.39 | met |
+| overrange_stress: switches with inputs at the rails, worse mode | at most 100 % | 103.3 | 102.3 | 103.4 | 104.8 | missed, out of reach after seven attempts, pending |
+| overrange_sampler_stress: top-plate devices, worse mode | at most 100 % | 117.9 | 112.2 | 120.5 | 111.5 | missed, out of reach after seven attempts, pending |
 | startup_junction: junction forward bias over a 10 ns or 1 us ramp, worse ramp | at most 0.4 V | 0.771 | 0.839 | 0.668 | 0.676 | missed, pending |
-| startup_sampler_stress: top-plate devices from the first hold, worse ramp and mode | at most 100 % | 114.7 | 113.0 | 118.0 | 114.6 | missed, pending |
-| model_settle_slow: model against transistors, slow mode | at most 10 % | 18.6 | 17.7 | 17.3 | 7.90 | missed, pending |
-| noise: sampled noise at `vout`, fast mode (design target) | at most 300 uV | 380.4 | | | | missed, pending |
+| startup_sampler_stress: top-plate devices from the first hold, worse ramp and mode | at most 100 % | 114.7 | 112.8 | 117.8 | 114.5 | missed, pending |
+| model_settle_slow: model against transistors, slow mode | at most 10 % | 18.6 | 17.8 | 17.3 | 7.95 | missed, pending |
+| noise: sampled noise at `vout`, fast mode (design target) | at most 300 uV | 380.3 | | | | missed, pending |
 
 The top plate floats when the flip switch closes, so after a 1.3 V sample it dips towards `vss` and the dummy beside the
 feedback switch, its gate at `vdd`, sees more than the supply (doc/failures/sampler-top-plate-dip.rst). After a sample
