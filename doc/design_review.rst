@@ -305,3 +305,8 @@ that covers each finding.
      - low
      - Floor resistors of 24 kOhm (floor 50 to 110 mV).
      - crossings row stress; row stress_slow
+   * - S2
+     - ADC closings after 3 ns were allowed; one at 20 ns settles in 45.8 ns at fs_hot. ``iref`` was rated from 7 uA.
+     - low
+     - Window as simulated; ``iref`` 8 to 14 uA.
+     - settle bench, hand reruns

@@ -241,7 +241,7 @@ between the capacitor's plates was taken off (doc/attempts/pm_sample.rst).
 ## Benches
 
 Every bench is a plain ngspice deck in benches/ that feeds `vin` and `vref` through 1 kOhm, `clk` through 100 Ohm with
-0.2 ns edges, and loads `vout` with the ADC: a transmission gate and a 1 pF MIM capacitor that keeps its previous
+0.2 ns edges, and loads `vout` with the ADC: an lvt transmission gate and a 1 pF MIM capacitor that keeps its previous
 sample, closes 3 ns after `clk` rises and opens 2 ns before it falls. In the settle and SFDR benches the supply and
 `iref` come up first and `vin` and `clk` follow.
 

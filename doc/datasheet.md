@@ -65,7 +65,7 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 | `clk` | 10 MHz (fast) or 2.5 MHz (slow), 50 % duty, 0.2 ns edges through 100 Ohm |
 | `slow` | static, through 1 kOhm; change it only together with the clock rate |
 | Load | your ADC's switch, at most 500 Ohm from 0.5 to 1.3 V, and 1 pF that keeps its previous sample |
-| ADC window | the switch closes 3 ns or more after `clk` rises and opens 2 ns or more before `clk` falls |
+| ADC window | the switch closes 3 ns after `clk` rises and opens 2 ns before `clk` falls, the only window simulated; a later closing delays the settling, and a closing 20 ns after `clk` rises fails the 40 ns settling at fs_hot (see Timing) |
 | Power-up | `vdd` and `iref` first, then `vin` and `clk`, with a supply ramp of 500 ns or more (see Start-up and Absolute ratings for others) |
 
 ## Timing
@@ -75,7 +75,12 @@ Every figure in this datasheet was simulated under these conditions, and they ar
 The diagram is one fast period at tt, simulated on the whole IP with the extracted core (`signoff sim
 signoff/fujara_hold.toml timing --corner tt --at slow=0` at revision 46fd5d2, drawn by doc/plots/plot_timing.py). p1 and
 p2 rise to `clock_high`, below the level of p1e. The intervals below are from the sign-off run of
-revision 15c96af over the four locked corners (rows clock_delay to clock_gap_max, settle_fast and settle_slow).
+revision 15c96af over the four locked corners (rows clock_delay to clock_gap_max, settle_fast and settle_slow). Both
+settling intervals are with the ADC closing 3 ns after `clk` rises. A later closing kicks the ADC capacitor onto an
+output that has already settled, and the output settles again: the figures for a closing at 20 ns are hand reruns of the
+settle bench at revision 6006992 with the extracted core and the ADC drive moved from 3 to 20 ns after `clk` rises in a
+copy of benches/settle_sources.inc (`signoff sim signoff/fujara_hold.toml settle --corner CORNER --at slow=0`, tt and
+fs_hot at 10 uA), and 45.8 ns reads the same at reltol 1e-5.
 
 | Interval | Value |
 |---|---|
@@ -84,7 +89,7 @@ revision 15c96af over the four locked corners (rows clock_delay to clock_gap_max
 | gap between p1 and p2 | 0.43 to 1.16 ns |
 | `clk` rising to `vout` within 0.1 %, fast mode | 32.2 ns at most |
 | `clk` rising to `vout` within 0.1 %, slow mode | 88.0 ns at most |
-| ADC closes after `clk` rises, opens before `clk` falls | 3 ns, 2 ns |
+| ADC window, the only one simulated | closes 3 ns after `clk` rises, opens 2 ns before `clk` falls; a closing 20 ns after `clk` rises delays `vout` within 0.1 % to 39.7 ns at tt and 45.8 ns at fs_hot in fast mode |
 
 ![Settle bench at tt in fast mode](plots/settle_tt_fast.png)
 
@@ -323,7 +328,7 @@ They are not the oxide limits of the 1.8 V devices, which you must also respect.
 | `clk`, `slow`, `vref` beyond the rails, `vdd` on | up to 0.8 V beyond either rail | gates only, no junction current |
 | `vin` and `clk` before `vdd` | allowed, through 1 kOhm and 100 Ohm | at most 6 nA of settled current into `vdd`, and the first samples after power-up are wrong |
 | Supply ramp | 10 ns to 1 us | the first sample is within 8 mV from a 500 ns ramp on, and junctions of the switches are forward-biased during the ramp |
-| `iref` | 7 to 14 uA | every row of the settle bench met at tt and fs_hot in fast mode |
+| `iref` | 8 to 14 uA | every row of the settle bench met at tt and fs_hot in fast mode from 7 to 14 uA with the bench's lvt transmission gate as the ADC switch; at 7 uA and fs_hot a plain 50 Ohm switch leaves 1.3 ns of the 40 ns settling (see Reference current) |
 | `slow` | change only with the clock rate, at a falling `clk` edge | a change mid-hold spoils the holds until the clock rate follows |
 
 ### Pins beyond the rails
@@ -389,7 +394,8 @@ forward bias (failure note "Power-up stop on the p-well diode"). This is a tool 
 
 The settle bench in fast mode (`signoff sim signoff/fujara_hold.toml settle --corner CORNER --at slow=0 --at
 iref_level=LEVEL`, revision 15c96af) meets settle_fast, function, supply_fast, stress and sampler_stress at both
-corners from 7 to 14 uA.
+corners from 7 to 14 uA. The table's settling figures are with the settle bench's own ADC switch, an lvt transmission
+gate (NMOS 32/0.15 um, PMOS 64/0.35 um), in front of the 1 pF capacitor.
 
 | `iref` | Settling, tt | Settling, fs_hot | Held error, tt | Held error, fs_hot | Supply current, tt | Supply current, fs_hot |
 |---|---|---|---|---|---|---|
@@ -402,6 +408,20 @@ corners from 7 to 14 uA.
 The settling time at tt drops from 25.1 to 17.1 ns between 10 and 12 uA, and why it drops in one step was not
 traced. The stress rows read 96.4 to 96.8 % and the sampler stress 97.7 to 99.1 %. Slow mode, the
 other corners and levels outside 7 to 14 uA were not run.
+
+A plain switch, which the Load condition allows, settles later than the transmission gate. Hand reruns of the settle
+bench at fs_hot in fast mode (revision 6006992, extracted core) with the gate replaced by an ideal switch of 50 or 500
+Ohm in a copy of benches/adc.inc read the settling below; each pair is the reference source's 20 MOhm returned to `vdd`
+and to ground. At reltol 1e-5 the 7 uA, 50 Ohm figures move by 0.02 ns at most.
+
+| `iref` | Switch | Settling, fs_hot |
+|---|---|---|
+| 7 uA | 50 Ohm | 38.5, 38.7 ns |
+| 7 uA | 500 Ohm | 37.9, 38.0 ns |
+| 8 uA | 50 Ohm | 36.6, 36.7 ns |
+
+At 7 uA a 50 Ohm switch leaves 1.3 ns of the 40 ns settling at one locked corner, and neither level was run at the
+crossings of the ranges or with mismatch, so Absolute ratings start `iref` at 8 uA.
 
 ### A change of slow without the clock
 
